@@ -1,0 +1,40 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/antslicer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: channel typical cases unit signoff pending test clean
+
+# whole channel at the typical corner
+channel:
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+
+typical: channel
+	$(SIGNOFF) sim $(CONFIG) delay --corner tt
+	$(SIGNOFF) sim $(CONFIG) power --corner tt
+
+# line patterns of the benches
+cases:
+	$(PYTHON) benches/prbs.py --pattern 01010101111111000000 --rate 1.25e9 --reference cm --output tests/cases/delay_pattern.sp
+	$(PYTHON) benches/prbs.py --bits 210 --rate 1.25e9 --output tests/cases/channel_prbs7.sp
+	$(PYTHON) benches/prbs.py --bits 210 --rate 2.5e9 --output tests/cases/channel_fast_prbs7.sp
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only PASS and OPEN go on
+signoff:
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config | tee build/signoff.log; \
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: not PASS or OPEN"; exit 1; }; \
+	done
+
+pending:
+	@echo "signoff/pending, the figures not met yet and the parts not built:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+antslicer whole channel, prbs7 at 2.5 Gb/s, 10 mV at the pins
+.include $ROOT/cells/antslicer.spice
+.include $ROOT/tests/cases/channel_fast_prbs7.sp
+.options method=gear reltol=1e-4
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_logic}
+
+* line: 50 ohm sources, ac-coupled, at zero differential through the operating point
+rlinep emfp linep 50
+rlinen emfn linen 50
+ccp linep inp 10n
+ccn linen inn 10n
+
+* clock through 50 ohm, rising in mid bit
+vclk clks 0 pulse(0 {vdd} 2.175n 50p 50p 150p 400p)
+rclk clks clk 50
+
+* test mode off
+vtest test_en 0 0
+vsign sign 0 0
+vc1 coarse1 0 0
+vc0 coarse0 0 0
+vf2 fine2 0 0
+vf1 fine1 0 0
+vf0 fine0 0 0
+
+xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 sign clk_div vdda vddd 0 antslicer
+
+* output buffers as loads
+xbuf1 dout_y dout vdda 0 sg13g2_buf_2
+xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
+
+.control
+save v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
+tran 1p 86.5n
+wrdata channel_fast.txt v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
+.endc
+.end

@@ -1,0 +1,179 @@
+"""Figures of the slicer benches, from the waveforms that the decks write with wrdata."""
+
+import argparse
+import sys
+
+import numpy as np
+
+sys.path.insert(0, __file__.rsplit("/", 1)[0])
+import prbs  # noqa: E402
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load(path, columns):
+    """wrdata writes a time column before every vector; keep one time and the values."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
+        raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                           f"expected {2 * len(columns)} columns for {columns}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+
+
+def crossings(time, signal, level, edge):
+    """Times where signal passes level, rising for edge > 0 and falling for edge < 0."""
+    above = signal >= level
+    if edge > 0:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, signal, instants):
+    return np.interp(instants, time, signal)
+
+
+def first_after(times, start, limit):
+    later = times[(times > start) & (times <= start + limit)]
+    return later[0] if len(later) else None
+
+
+def decisions(time, waves, supply, clock_edges, expected):
+    """Compare DOUT, just before each following clock edge, with the bits expected.
+
+    A decision counts as wrong unless DOUT and DOUT_B stand at opposite sides of
+    half the supply, apart by at least 80 % of it, and DOUT is high for a one.
+    """
+    if len(clock_edges) < len(expected) + 1:
+        raise MeasureError(f"{len(clock_edges)} clock edges for {len(expected)} decisions")
+    instants = clock_edges[1:len(expected) + 1]
+    dout = sample(time, waves["dout"], instants)
+    dout_b = sample(time, waves["dout_b"], instants)
+    valid = np.abs(dout - dout_b) >= 0.8 * supply
+    decided = dout > dout_b
+    wrong = ~valid | (decided != np.asarray(expected, dtype=bool))
+    return int(np.count_nonzero(wrong)), len(expected)
+
+
+def channel(path, rate, bits, skip, start):
+    time, waves = load(path, ["clk", "inp", "inn", "dout", "dout_b", "vdda"])
+    supply = float(np.median(waves["vdda"]))
+    unit = 1.0 / rate
+    edges = crossings(time, waves["clk"], supply / 2, +1)
+    pattern = prbs.prbs7(bits)
+
+    # each bit's clock edge lies half a bit after the bit starts
+    wanted = start + (np.arange(skip, bits) + 0.5) * unit
+    chosen = []
+    for instant in wanted:
+        near = edges[np.abs(edges - instant) < unit / 4]
+        if len(near) != 1:
+            raise MeasureError(f"no single clock edge near {instant:.4e} s")
+        chosen.append(near[0])
+    chosen = np.array(chosen + [chosen[-1] + unit])
+    errors, count = decisions(time, waves, supply, chosen, pattern[skip:bits])
+
+    difference = sample(time, waves["inp"] - waves["inn"], chosen[:-1])
+    signs = np.where(np.asarray(pattern[skip:bits]) > 0, 1.0, -1.0)
+    least = float(np.min(difference * signs))
+    return {"errors": errors, "decisions": count, "min_input_mv": least * 1e3}
+
+
+def delay(path, least_edges, skip=0):
+    """Clock mux, latch and SR latch delays for both DOUT edges, and the held rail."""
+    time, waves = load(path, ["clk", "latch_clk", "setb", "resetb", "dout", "dout_b", "vdda", "hold"])
+    supply = float(np.median(waves["vdda"]))
+    half = supply / 2
+    clk_edges = crossings(time, waves["clk"], half, +1)
+    latch_edges = crossings(time, waves["latch_clk"], half, +1)
+    setb_falls = crossings(time, waves["setb"], half, -1)
+    resetb_falls = crossings(time, waves["resetb"], half, -1)
+    dout_rises = crossings(time, waves["dout"], half, +1)
+    dout_falls = crossings(time, waves["dout"], half, -1)
+    hold = waves["hold"] > 0.5
+    period = np.median(np.diff(clk_edges)) if len(clk_edges) > 2 else None
+    if period is None:
+        raise MeasureError("fewer than three clock edges")
+
+    result = {"rise": [], "fall": [], "mux": [], "latch": [], "sr": []}
+    for edge in clk_edges[skip:]:
+        latched = first_after(latch_edges, edge, period / 2)
+        if latched is None:
+            raise MeasureError(f"latch clock does not follow CLK at {edge:.4e} s")
+        rise = first_after(dout_rises, edge, period)
+        fall = first_after(dout_falls, edge, period)
+        if rise is None and fall is None:
+            continue
+        rising = fall is None or (rise is not None and rise < fall)
+        out = rise if rising else fall
+        decided = first_after(setb_falls if rising else resetb_falls, latched, period / 2)
+        if decided is None or decided > out:
+            raise MeasureError(f"DOUT moved at {out:.4e} s with no latch decision before it")
+        result["rise" if rising else "fall"].append(out - edge)
+        result["mux"].append(latched - edge)
+        result["latch"].append(decided - latched)
+        result["sr"].append(out - decided)
+    if not result["rise"] or not result["fall"]:
+        raise MeasureError("DOUT did not move both ways")
+    if len(result["rise"]) + len(result["fall"]) < least_edges:
+        raise MeasureError(f"DOUT moved {len(result['rise']) + len(result['fall'])} times, "
+                           f"the pattern changes sign {least_edges} times")
+
+    # held output: the cycles that the hold marker covers
+    held = hold
+    if not held.any():
+        raise MeasureError("no held cycles in the record")
+    high = np.maximum(waves["dout"][held], waves["dout_b"][held])
+    low = np.minimum(waves["dout"][held], waves["dout_b"][held])
+    distance = max(float(np.max(supply - high)), float(np.max(low)))
+    return {
+        "tcq_ps": max(max(result["rise"]), max(result["fall"])) * 1e12,
+        "rise_ps": max(result["rise"]) * 1e12,
+        "fall_ps": max(result["fall"]) * 1e12,
+        "mux_ps": max(result["mux"]) * 1e12,
+        "latch_ps": max(result["latch"]) * 1e12,
+        "sr_ps": max(result["sr"]) * 1e12,
+        "held_pct": 100 * distance / supply,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("kind", choices=["channel", "delay"])
+    parser.add_argument("path")
+    parser.add_argument("--rate", type=float)
+    parser.add_argument("--bits", type=int)
+    parser.add_argument("--skip", type=int, default=0)
+    parser.add_argument("--start", type=float, default=2e-9)
+    parser.add_argument("--edges", type=int, default=2, help="least DOUT edges in a delay record")
+    args = parser.parse_args(argv)
+    try:
+        if args.kind == "channel":
+            if args.rate is None or args.bits is None:
+                raise MeasureError("channel needs --rate and --bits")
+            figures = channel(args.path, args.rate, args.bits, args.skip, args.start)
+        else:
+            figures = delay(args.path, args.edges, args.skip)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

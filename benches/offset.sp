@@ -1,0 +1,96 @@
+antslicer input offset by bisection, one mismatch sample a run
+.include $ROOT/cells/antslicer.spice
+.options method=gear reltol=1e-4
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd_logic}
+
+* line, dc-coupled through 50 ohm at the centre-tap voltage
+vcm cm 0 {0.625 * vdd}
+vtrialp emfp cm dc 0
+vtrialn emfn cm dc 0
+rlinep emfp inp 50
+rlinen emfn inn 50
+
+* clock through 50 ohm
+vclk clks 0 pulse(0 {vdd} 375p 50p 50p 350p 800p)
+rclk clks clk 50
+
+* test mode off
+vtest test_en 0 0
+vsign sign 0 0
+vc1 coarse1 0 0
+vc0 coarse0 0 0
+vf2 fine2 0 0
+vf1 fine1 0 0
+vf0 fine0 0 0
+
+xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 sign clk_div vdda vddd 0 antslicer
+xbuf1 dout_y dout vdda 0 sg13g2_buf_2
+xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
+
+.control
+save v(dout) v(dout_b) v(inp) v(inn)
+
+* each trial starts from the operating point, decides four times and keeps the last
+* decision; scalars live in shell variables because every tran opens a new plot
+set low = -0.03
+set high = 0.03
+
+* the two ends of the search must decide differently
+alter vtrialp dc = $low
+let opposite = -$low
+alter vtrialn dc = $&opposite
+tran 5p 3.3n
+let last = length(v(dout)) - 1
+let decide = v(dout)[last] - v(dout_b)[last]
+set at_low = $&decide
+
+alter vtrialp dc = $high
+let opposite = -$high
+alter vtrialn dc = $&opposite
+tran 5p 3.3n
+let last = length(v(dout)) - 1
+let decide = v(dout)[last] - v(dout_b)[last]
+set at_high = $&decide
+
+set found = 1
+if $at_low > 0
+  set found = 0
+end
+if $at_high < 0
+  set found = 0
+end
+
+* bisection to 30 uV of emf
+repeat 11
+  let trial = ($low + $high) / 2
+  alter vtrialp dc = $&trial
+  let opposite = -trial
+  alter vtrialn dc = $&opposite
+  tran 5p 3.3n
+  let last = length(v(dout)) - 1
+  let decide = v(dout)[last] - v(dout_b)[last]
+  let trial = ($low + $high) / 2
+  if decide > 0
+    set high = $&trial
+  else
+    set low = $&trial
+  end
+end
+
+* offset as the difference at the pins, so the termination's spread does not enter
+let trial = ($low + $high) / 2
+alter vtrialp dc = $&trial
+let opposite = -trial
+alter vtrialn dc = $&opposite
+tran 5p 3.3n
+let last = length(v(inp)) - 1
+let vos = 1e3 * (v(inp)[last] - v(inn)[last])
+if $found = 0
+  let vos = 1000
+end
+echo "vos_mv = $&vos"
+.endc
+.end

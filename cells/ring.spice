@@ -1,0 +1,102 @@
+.subckt ring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd vss
+
+* code inverters
+xmi1p c1b coarse1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u   ; static, minimum
+xmi1n c1b coarse1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmi0p c0b coarse0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+xmi0n c0b coarse0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmf2p f2b fine2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+xmf2n f2b fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmf1p f1b fine1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+xmf1n f1b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmf0p f0b fine0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+xmf0n f0b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xmtep enb test_en vddd vddd sg13_lv_pmos w=0.6u l=0.13u
+xmten enb test_en vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* current dac on vddd
+* Every leg is a long PMOS whose gate is driven to VSS when it is on, so the
+* current is set by VDDD and the process alone.
+xmd0 vring vss vddd vddd sg13_lv_pmos w=0.5u l=2u              ; base leg, lowest code
+xmdc0 vring c0b vddd vddd sg13_lv_pmos w=0.75u l=2u            ; coarse0 step
+xmdc1 vring c1b vddd vddd sg13_lv_pmos w=2.6u l=2u             ; coarse1 step
+xmdt1 top c1b vddd vddd sg13_lv_pmos w=4u l=0.3u ng=2          ; full-on leg, top coarse code
+xmdt0 vring c0b top vddd sg13_lv_pmos w=4u l=0.3u ng=2
+
+* fine bank at every coarse code
+xmda0 vring f0b vddd vddd sg13_lv_pmos w=0.15u l=2u            ; fine step 0.3 of base
+xmda1 vring f1b vddd vddd sg13_lv_pmos w=0.3u l=2u
+xmda2 vring f2b vddd vddd sg13_lv_pmos w=0.6u l=2u
+
+* fine bank added by coarse0
+xmdb0 bank0 f0b vddd vddd sg13_lv_pmos w=0.225u l=2u
+xmdb1 bank0 f1b vddd vddd sg13_lv_pmos w=0.45u l=2u
+xmdb2 bank0 f2b vddd vddd sg13_lv_pmos w=0.9u l=2u
+xmdbs vring c0b bank0 vddd sg13_lv_pmos w=2u l=0.13u           ; switch, small drop
+
+* fine bank added by coarse1
+xmdc0f bank1 f0b vddd vddd sg13_lv_pmos w=0.8u l=2u
+xmdc1f bank1 f1b vddd vddd sg13_lv_pmos w=1.6u l=2u
+xmdc2f bank1 f2b vddd vddd sg13_lv_pmos w=3.2u l=2u
+xmdcs vring c1b bank1 vddd sg13_lv_pmos w=4u l=0.13u           ; switch, small drop
+
+xcd vring vss cap_cmim w=6u l=6u                               ; holds vring over a cycle
+
+* stage 1, stop gate
+* A low test_en forces n1 high and gates the feed-forward inputs that
+* cross it, so the stopped ring rests at the rails and draws no current.
+xm1pa n1 n5 vring vddd sg13_lv_pmos w=1u l=0.13u
+xm1pb n1 n3 vring vddd sg13_lv_pmos w=0.5u l=0.13u             ; feed-forward, half strength
+xm1pe n1 test_en vring vddd sg13_lv_pmos w=0.3u l=0.13u        ; holds n1 high when stopped
+xm1na n1 n5 n1s vss sg13_lv_nmos w=1u l=0.13u                  ; doubled for the series stack
+xm1nb n1 n3 n1s vss sg13_lv_nmos w=0.5u l=0.13u
+xm1ne n1s test_en vss vss sg13_lv_nmos w=2u l=0.13u
+
+* stage 2
+xm2pa n2 n1 vring vddd sg13_lv_pmos w=1u l=0.13u
+xm2pb n2 n4 n2s vddd sg13_lv_pmos w=1u l=0.13u
+xm2pe n2s enb vring vddd sg13_lv_pmos w=1u l=0.13u
+xm2na n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm2nb n2 n4 vss vss sg13_lv_nmos w=0.25u l=0.13u
+
+* stage 3
+xm3pa n3 n2 vring vddd sg13_lv_pmos w=1u l=0.13u
+xm3pb n3 n5 vring vddd sg13_lv_pmos w=0.5u l=0.13u
+xm3na n3 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm3nb n3 n5 n3s vss sg13_lv_nmos w=0.5u l=0.13u
+xm3ne n3s test_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* stage 4
+xm4pa n4 n3 vring vddd sg13_lv_pmos w=1u l=0.13u
+xm4pb n4 n1 vring vddd sg13_lv_pmos w=0.5u l=0.13u
+xm4na n4 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm4nb n4 n1 vss vss sg13_lv_nmos w=0.25u l=0.13u
+
+* stage 5
+xm5pa n5 n4 vring vddd sg13_lv_pmos w=1u l=0.13u
+xm5pb n5 n2 vring vddd sg13_lv_pmos w=0.5u l=0.13u
+xm5na n5 n4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm5nb n5 n2 vss vss sg13_lv_nmos w=0.25u l=0.13u
+
+* level restore to vddd
+xmla shl n3 vss vss sg13_lv_nmos w=1u l=0.13u
+xmlb shl n3 shlm vddd sg13_lv_pmos w=1u l=0.13u
+xmlc shlm sh vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmra sh n4 vss vss sg13_lv_nmos w=2u l=0.13u
+xmrb sh n4 shm vddd sg13_lv_pmos w=2u l=0.13u
+xmrc shm shl vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+* output buffer
+xmb1p ob sh vddd vddd sg13_lv_pmos w=1u l=0.13u
+xmb1n ob sh vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmb2p ring_clk ob vddd vddd sg13_lv_pmos w=3u l=0.13u          ; drives mux and divider
+xmb2n ring_clk ob vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* wire loads
+xcw1 n1 vss cparasitic c=0.5f
+xcw2 n2 vss cparasitic c=0.5f
+xcw3 n3 vss cparasitic c=0.5f
+xcw4 n4 vss cparasitic c=0.5f
+xcw5 n5 vss cparasitic c=0.5f
+xcw6 ring_clk vss cparasitic c=2f
+.ends ring
