@@ -150,21 +150,109 @@ def delay(path, least_edges, skip=0):
     }
 
 
+def divider(path, start, least):
+    """RING_CLK rising edges between successive CLK_DIV rising edges; four is right."""
+    time, waves = load(path, ["ring_clk", "clk_div", "vddd"])
+    supply = float(np.median(waves["vddd"]))
+    ring = crossings(time, waves["ring_clk"], supply / 2, +1)
+    divided = crossings(time, waves["clk_div"], supply / 2, +1)
+    ring = ring[ring > start]
+    divided = divided[divided > start]
+    if len(divided) < least + 1:
+        raise MeasureError(f"{len(divided)} CLK_DIV edges after {start:.3e} s, "
+                           f"at least {least + 1} wanted")
+    counts = np.array([np.count_nonzero((ring > a) & (ring <= b))
+                       for a, b in zip(divided[:-1], divided[1:])])
+    period = float(np.median(np.diff(ring)))
+    return {"errors": int(np.count_nonzero(counts != 4)), "cycles": len(counts),
+            "ring_ghz": 1e-9 / period}
+
+
+def ring_code(path, settle):
+    """Frequency, latch clock duty and stopped current of one code's record."""
+    time, waves = load(path, ["ring_clk", "latch_clk", "i_ring", "vddd", "vdda"])
+    stopped = (time > 1.0e-9) & (time < 1.9e-9)
+    if not stopped.any():
+        raise MeasureError(f"{path} holds no record before TEST_EN")
+    stopped_ua = float(-np.mean(waves["i_ring"][stopped])) * 1e6
+    edges = crossings(time, waves["ring_clk"], float(np.median(waves["vddd"])) / 2, +1)
+    edges = edges[edges > settle]
+    if len(edges) < 5:
+        return None, None, stopped_ua, False
+    half = len(edges) // 2
+    early = (half - 0) / (edges[half] - edges[0])
+    late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    settled = abs(early - late) <= 0.02 * late
+
+    # duty as the share of time that the latch clock spends above half VDDA, so a
+    # clock that stops high or low reads 100 or 0 and fails its row
+    level = float(np.median(waves["vdda"])) / 2
+    window = time > settle
+    step = np.diff(time[window])
+    high = waves["latch_clk"][window][:-1] > level
+    duty = 100 * float(np.sum(step * high) / np.sum(step))
+    return frequency, duty, stopped_ua, settled
+
+
+def ring(folder, settle, codes=32, fines=8):
+    """Range, coarse overlap, start and duty over every code of the ring bench."""
+    frequency = np.full(codes, np.nan)
+    duty = np.full(codes, np.nan)
+    stopped = np.zeros(codes)
+    unsettled = 0
+    for code in range(codes):
+        f, d, i, ok = ring_code(f"{folder}/ring_{code}.txt", settle)
+        stopped[code] = i
+        if f is not None:
+            frequency[code], duty[code] = f, d
+            unsettled += 0 if ok else 1
+    live = ~np.isnan(frequency)
+    if not live.any():
+        raise MeasureError("the ring ran at no code")
+    ranges = frequency.reshape(-1, fines)
+    overlaps = []
+    for coarse in range(ranges.shape[0] - 1):
+        low, high = ranges[coarse], ranges[coarse + 1]
+        if np.isnan(low).any() or np.isnan(high).any():
+            overlaps.append(-100.0)
+            continue
+        overlaps.append(100 * (np.max(low) - np.min(high)) / np.min(high))
+    figures = {f"f{code // fines}_{code % fines}_ghz": (frequency[code] / 1e9 if live[code] else 0.0)
+               for code in range(codes)}
+    figures.update({
+        "fmin_ghz": float(np.nanmin(frequency)) / 1e9,
+        "fmax_ghz": float(np.nanmax(frequency)) / 1e9,
+        "overlap_pct": float(min(overlaps)),
+        "dead_codes": int(np.count_nonzero(~live)),
+        "unsettled_codes": unsettled,
+        "duty_min_pct": float(np.nanmin(duty)),
+        "duty_max_pct": float(np.nanmax(duty)),
+        "stopped_ua": float(np.max(np.abs(stopped))),
+    })
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["channel", "delay"])
+    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring"])
     parser.add_argument("path")
     parser.add_argument("--rate", type=float)
     parser.add_argument("--bits", type=int)
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--start", type=float, default=2e-9)
     parser.add_argument("--edges", type=int, default=2, help="least DOUT edges in a delay record")
+    parser.add_argument("--cycles", type=int, default=8, help="least divided cycles in a divider record")
     args = parser.parse_args(argv)
     try:
         if args.kind == "channel":
             if args.rate is None or args.bits is None:
                 raise MeasureError("channel needs --rate and --bits")
             figures = channel(args.path, args.rate, args.bits, args.skip, args.start)
+        elif args.kind == "ring":
+            figures = ring(args.path, args.start)
+        elif args.kind == "divider":
+            figures = divider(args.path, args.start, args.cycles)
         else:
             figures = delay(args.path, args.edges, args.skip)
     except MeasureError as error:

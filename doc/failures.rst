@@ -31,3 +31,109 @@ Bench scalars lost between transients
 The offset bisection kept its bounds in vectors, and each new transient opened a
 plot in which they no longer existed, so the run stopped. The bounds are now shell
 variables. The noise bench had the same fault with the gain read before .noise.
+
+Contact heads upset the injector's resistor ratio
+-------------------------------------------------
+
+The injected offset is set by the ratio of the injector legs to the termination.
+With strips of very different lengths the contact heads took a different share of
+each, so the ratio no longer followed the sheet resistance alone. Each leg is now
+split into strips of about the termination strips' length (four of 1.1 kohm for the
+source, six of 1.24 kohm for the sink), and each termination half into five 10 um
+strips.
+
+Injector switches spread the offset
+-----------------------------------
+
+Narrow switches were a part of each leg that changed with the corner. They were
+widened to 80 um (source) and 20 um (sink), 0.6 % and 0.4 % of their legs. The
+injector bench then gives 10.004, 8.991, 8.999 and 11.010 mV at tt, ss_hot, ss_cold
+and ff_cold: the offset follows 10 mV x VDDA / 1.2 V, which the plan chose, and
+that law lands on the 9 and 11 mV edges at 1.08 and 1.32 V. The rows
+injected_positive and injected_negative stay open at those corners (see
+signoff/pending); only a circuit that does not follow VDDA can move inside them.
+
+Slow injector gating
+--------------------
+
+Minimum gates drove the wide switch gates, and the legs turned off too slowly after
+TEST_EN fell. The NAND2 and inverter drivers were sized for the 80 um and 20 um
+gates.
+
+Test mode had no operating point
+--------------------------------
+
+With TEST_EN high the operating point of the preamp bench failed, because nodes
+between open switches floated. The benches run with rshunt = 1e12 ohm, which holds
+such nodes without loading any real one. The same option later let the ring's
+operating point converge at ss_cold.
+
+Probes lost after a reset
+-------------------------
+
+The preamp bench read a figure from a vector that the next analysis removed, so a
+later row printed nothing. Each figure is now printed as soon as it is measured.
+
+Preamplifier gain short at ss_hot
+---------------------------------
+
+A narrower input pair gave a gain below 3 at ss_hot. The pair was widened to 30 um
+at L = 0.3 um, which also gives it 9 um2 for the offset.
+
+Tail headroom at ss_cold
+------------------------
+
+A short tail mirror left too little Vds - Vdsat at ss_cold with test mode on. The
+tail is 150 um at L = 1 um, ten times the bias diode; the preamp bench gives about
+100 mV of Vds - Vdsat at ss_cold.
+
+Ring output lost at the low codes
+---------------------------------
+
+The first ring restored its swing to VDDD with a ratioed differential stage on two
+ring nodes. At the lowest code vring settles near 0.62 V at tt, and the ring nodes
+swung only 0 to 0.61 V, too little to flip the stage: the core ran but RING_CLK
+stood still. A current-mirror level shifter failed the same way at vring below
+0.7 V at ss_cold and ff_cold, because its mirror did not turn off, and a pmos pair
+could not turn off with inputs that never rise above vring. The restore is now a
+capacitor into an inverter held at its own threshold by a long feedback gate that
+opens only in test mode; it restores any swing above about 0.2 V, at every code and
+corner that was run.
+
+Equal-strength feed-forward slowed the ring
+-------------------------------------------
+
+Making the skewed feed-forward inputs as strong as the main inputs dropped the top
+code at tt from about 4 GHz to 1.4 GHz, because the two paths then fought. They stay
+at half strength.
+
+Gap between the top two coarse codes
+------------------------------------
+
+With one full-on leg at the top coarse code, the code 2.7 ran at 2.24 GHz and the
+code 3.0 at 4.11 GHz at tt: no overlap. The top coarse code now enters its full-on
+leg through the fine bits, with long legs on FINE0 and FINE1 and a wide short leg on
+FINE2, so the code 3.0 starts below the code 2.7.
+
+Ring buffer and latch clock too slow at ss_cold
+-----------------------------------------------
+
+With a 1 um / 0.5 um first buffer the ring's output chain swung the latch clock
+only between 0.78 and 1.11 V at 2.5 GHz at ss_cold. The buffer and the mux's ring
+branch were sized for a fanout of about three.
+
+Ring bench too slow and too short
+---------------------------------
+
+With a 2 ps maximum step one code took about three minutes, and the slowest codes
+made fewer than three edges in an 8 ns window, so they read as dead. The bench now
+steps at most 10 ps, runs the lowest coarse code for 34 ns and the others for 24 ns,
+and counts every edge after 10 ns.
+
+Latch clock duty at the top codes (open)
+----------------------------------------
+
+Above about 3 GHz the latch clock's duty moves far from 50 %: the buffer chain's
+edges become a large part of the period, and the errors of its stages add. At the
+top codes at tt and ss_hot the clock hardly falls. The duty rows are open in
+signoff/pending with their figures.
