@@ -32,7 +32,7 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
 save xdut.ring_clk clk_div vddd
-tran 1p 16n
+tran 1p 24n
 wrdata divider.txt v(xdut.ring_clk) v(clk_div) v(vddd)
 .endc
 .end

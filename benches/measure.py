@@ -126,11 +126,19 @@ def delay(path, least_edges, skip=0):
         result["mux"].append(latched - edge)
         result["latch"].append(decided - latched)
         result["sr"].append(out - decided)
-    if not result["rise"] or not result["fall"]:
-        raise MeasureError("DOUT did not move both ways")
-    if len(result["rise"]) + len(result["fall"]) < least_edges:
-        raise MeasureError(f"DOUT moved {len(result['rise']) + len(result['fall'])} times, "
-                           f"the pattern changes sign {least_edges} times")
+    # a DOUT edge that never comes takes at least a clock period, which is the
+    # figure printed for it, so the row fails rather than reading a stale value
+    moved = len(result["rise"]) + len(result["fall"])
+    missed = max(least_edges - moved, 0)
+    for edge in ("rise", "fall"):
+        if not result[edge]:
+            result[edge].append(period)
+            missed = max(missed, 1)
+    if missed:
+        result["rise" if len(result["rise"]) <= len(result["fall"]) else "fall"].append(period)
+    for part in ("mux", "latch", "sr"):
+        if not result[part]:
+            result[part].append(period)
 
     # held output: the cycles that the hold marker covers
     held = hold
@@ -147,6 +155,7 @@ def delay(path, least_edges, skip=0):
         "latch_ps": max(result["latch"]) * 1e12,
         "sr_ps": max(result["sr"]) * 1e12,
         "held_pct": 100 * distance / supply,
+        "missed_edges": missed,
     }
 
 
@@ -185,10 +194,15 @@ def ring_code(path, settle):
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     settled = abs(early - late) <= 0.02 * late
 
-    # duty as the share of time that the latch clock spends above half VDDA, so a
-    # clock that stops high or low reads 100 or 0 and fails its row
+    # duty as the share of time, over whole cycles, that the latch clock spends above
+    # half VDDA, so a clock that stops high or low reads 100 or 0 and fails its row
     level = float(np.median(waves["vdda"])) / 2
-    window = time > settle
+    rises = crossings(time, waves["latch_clk"], level, +1)
+    rises = rises[rises > settle]
+    if len(rises) >= 3:
+        window = (time >= rises[0]) & (time <= rises[-1])
+    else:
+        window = time > settle
     step = np.diff(time[window])
     high = waves["latch_clk"][window][:-1] > level
     duty = 100 * float(np.sum(step * high) / np.sum(step))

@@ -7,10 +7,9 @@ xmbp tea teb vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmbn tea teb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ring branch on vdda
-xmr1p rb1 ring_clk vdda vdda sg13_lv_pmos w=4u l=0.13u ng=2   ; fanout four from the ring buffer
-xmr1n rb1 ring_clk vss vss sg13_lv_nmos w=2u l=0.13u
-xmr2p rb2 rb1 vdda vdda sg13_lv_pmos w=16u l=0.13u ng=8  ; drives the latch clock at 2.5 GHz, ss_cold
-xmr2n rb2 rb1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
+* one inverter, because each stage of the chain costs duty at ss_cold
+xmr2p rb2 ring_clk vdda vdda sg13_lv_pmos w=12u l=0.13u ng=4  ; drives the latch clock, 2.6 GHz at ss_cold
+xmr2n rb2 ring_clk vss vss sg13_lv_nmos w=6u l=0.13u ng=2
 
 * clk gate, open in normal mode
 xmcn clk teb latch_clk vss sg13_lv_nmos w=8u l=0.13u ng=4    ; about 20 ps into the latch clock at ss_hot

@@ -88,20 +88,22 @@ xm5nb n5 n2 vss vss sg13_lv_nmos w=0.25u l=0.13u
 * level restore to vddd
 * n4 swings from VSS to vring, 0.6 V at the lowest code, too little to switch a
 * ratioed level shifter at ss_cold. It is coupled through a capacitor into an
-* inverter held at its own threshold by a long feedback gate, which restores
-* any swing above about 0.2 V with its crossings at the swing's middle.
-xcc n4 ac cap_cmim w=7u l=7u                                ; about 75 fF, eight times the inverter's gate
-xmri sh ac vddd vddd sg13_lv_pmos w=3u l=0.13u              ; drives the buffer at 4 GHz
-xmrn sh ac vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmfn ac test_en sh vss sg13_lv_nmos w=0.3u l=1u             ; feedback gate, long: high-pass well below 0.2 GHz
+* inverter held at its own threshold by a long feedback gate, which needs no
+* particular swing and crosses near the middle of the one it gets.
+xcc n4 ac cap_cmim w=7u l=7u                                ; about 75 fF, so n4's swing reaches ac nearly whole
+xmri sh ac vddd vddd sg13_lv_pmos w=2u l=0.13u                ; small, light on n4 and on the coupling
+xmrn sh ac vss vss sg13_lv_nmos w=1u l=0.13u
+xmfn ac test_en sh vss sg13_lv_nmos w=0.3u l=1u             ; feedback gate, long and weak, open while stopped
 xmfp ac enb sh vddd sg13_lv_pmos w=0.3u l=1u
 xmst ac enb vss vss sg13_lv_nmos w=0.3u l=0.13u             ; stopped: ac low, sh high, no current
 
-* output buffer, fanout about three a stage
-xmb1p ob sh vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2
-xmb1n ob sh vss vss sg13_lv_nmos w=3u l=0.13u
-xmb2p ring_clk ob vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4  ; drives the mux and the divider
-xmb2n ring_clk ob vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+* output buffer
+* A fanout of two a stage keeps the edges short enough at ss_cold (78 ps a
+* fanout-three inverter there) for the latch clock to toggle at the top code.
+xmb1p ob sh vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+xmb1n ob sh vss vss sg13_lv_nmos w=2u l=0.13u
+xmb2p ring_clk ob vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2     ; drives the mux and the divider
+xmb2n ring_clk ob vss vss sg13_lv_nmos w=4u l=0.13u
 
 * wire loads
 xcw1 n1 vss cparasitic c=0.5f

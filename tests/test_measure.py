@@ -150,9 +150,21 @@ def test_delay_reports_a_sagging_held_output(tmp_path):
     assert figures["held_pct"] == pytest.approx(20, abs=0.5)
 
 
-def test_delay_wants_every_sign_change(tmp_path):
-    with pytest.raises(measure.MeasureError):
-        measure.delay(delay_record(tmp_path, 150e-12, 200e-12), 6)
+def test_delay_fails_a_missed_sign_change(tmp_path):
+    figures = measure.delay(delay_record(tmp_path, 150e-12, 200e-12), 6)
+    assert figures["missed_edges"] == 2
+    assert figures["tcq_ps"] == pytest.approx(800, abs=1)
+
+
+def test_delay_fails_an_output_that_never_falls(tmp_path):
+    record = delay_record(tmp_path, 150e-12, 200e-12)
+    data = np.loadtxt(record)
+    stuck = np.maximum(data[:, 9], SUPPLY * (data[:, 0] > 1.5 * 800e-12))
+    data[:, 9], data[:, 11] = stuck, SUPPLY - stuck
+    np.savetxt(record, data)
+    figures = measure.delay(record, 2)
+    assert figures["fall_ps"] == pytest.approx(800, abs=1)
+    assert figures["tcq_ps"] == pytest.approx(800, abs=1)
 
 
 def test_missing_or_garbled_records_fail(tmp_path):
@@ -183,5 +195,99 @@ def test_prbs7_has_its_period_and_balance():
 def test_delay_skips_the_first_cycles_when_asked(tmp_path):
     path = delay_record(tmp_path, 150e-12, 200e-12)
     assert measure.delay(path, 3, skip=2)["tcq_ps"] == pytest.approx(201, abs=2)
+    late = measure.delay(path, 4, skip=4)
+    assert late["missed_edges"] >= 1
+    assert late["tcq_ps"] == pytest.approx(800, abs=1)
+
+
+def divider_record(tmp_path, ring_period, count_every, cycles=20):
+    time = np.arange(0, cycles * 4 * ring_period + 5e-9, 2e-12)
+    ring = square(time, ring_period, 1e-9)
+    divided = square(time, count_every * ring_period, 1e-9 + 20e-12)
+    return write_wrdata(tmp_path / "divider.txt", time, [ring, divided, np.full_like(time, SUPPLY)])
+
+
+def test_divider_counts_four_ring_cycles(tmp_path):
+    path = divider_record(tmp_path, 200e-12, 4)
+    figures = measure.divider(path, 2e-9, 8)
+    assert figures["errors"] == 0
+    assert figures["ring_ghz"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_divider_catches_a_divide_by_two(tmp_path):
+    path = divider_record(tmp_path, 200e-12, 2)
+    figures = measure.divider(path, 2e-9, 8)
+    assert figures["errors"] == figures["cycles"]
+
+
+def test_divider_wants_enough_cycles(tmp_path):
+    path = divider_record(tmp_path, 200e-12, 4, cycles=4)
     with pytest.raises(measure.MeasureError):
-        measure.delay(path, 4, skip=4)
+        measure.divider(path, 2e-9, 8)
+
+
+def ring_folder(tmp_path, periods, duty=0.5, stopped_ua=0.0, dead=()):
+    """One record a code: a ring clock of the given period and a latch clock of the given duty."""
+    for code, period in enumerate(periods):
+        time = np.arange(0, 24e-9, 2e-12)
+        if code in dead:
+            ring = np.full_like(time, SUPPLY)
+            latch = np.full_like(time, SUPPLY)
+        else:
+            ring = square(time, period, 2e-9)
+            latch = square(time, period, 2.05e-9, high=duty)
+        current = np.where(time < 2e-9, -stopped_ua * 1e-6, -300e-6)
+        write_wrdata(tmp_path / f"ring_{code}.txt", time,
+                     [ring, latch, current, np.full_like(time, SUPPLY), np.full_like(time, SUPPLY)])
+    return tmp_path
+
+
+def coarse_periods(ranges):
+    """Periods for four coarse codes of eight fine codes, each spanning (low, high) in GHz."""
+    return [1e-9 / f for low, high in ranges for f in np.linspace(low, high, 8)]
+
+
+def test_ring_range_and_overlap(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.6, 1.4), (1.2, 2.4), (2.2, 4.0)]))
+    figures = measure.ring(folder, 10e-9)
+    assert figures["fmin_ghz"] == pytest.approx(0.4, rel=2e-3)
+    assert figures["fmax_ghz"] == pytest.approx(4.0, rel=2e-3)
+    assert figures["overlap_pct"] == pytest.approx(100 * (2.4 - 2.2) / 2.2, abs=0.5)
+
+
+def test_ring_overlap_takes_the_least_pair_in_either_order(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.76, 1.4), (1.2, 2.4), (2.0, 4.0)]))
+    figures = measure.ring(folder, 10e-9)
+    assert figures["overlap_pct"] == pytest.approx(100 * (0.8 - 0.76) / 0.76, abs=0.5)
+    assert figures["dead_codes"] == 0
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=1)
+
+
+def test_ring_overlap_goes_negative_on_a_gap(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (1.0, 1.4), (1.2, 2.4), (2.0, 4.0)]))
+    figures = measure.ring(folder, 10e-9)
+    assert figures["overlap_pct"] == pytest.approx(100 * (0.8 - 1.0) / 1.0, abs=0.5)
+
+
+def test_ring_counts_dead_codes_and_stopped_current(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.7, 1.4), (1.2, 2.4), (2.0, 4.0)]),
+                         stopped_ua=3.0, dead=(0, 31))
+    figures = measure.ring(folder, 10e-9)
+    assert figures["dead_codes"] == 2
+    assert figures["stopped_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["fmin_ghz"] > 0.4
+    assert figures["overlap_pct"] == -100.0
+
+
+def test_ring_duty_of_a_skewed_clock(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.7, 1.4), (1.2, 2.4), (2.0, 4.0)]), duty=0.7)
+    figures = measure.ring(folder, 10e-9)
+    assert figures["duty_max_pct"] == pytest.approx(70, abs=1.5)
+    assert figures["duty_min_pct"] == pytest.approx(70, abs=1.5)
+
+
+def test_ring_fails_on_a_missing_code(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.7, 1.4), (1.2, 2.4), (2.0, 4.0)]))
+    (folder / "ring_17.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.ring(folder, 10e-9)
