@@ -91,8 +91,8 @@ xm5nb n5 n2 vss vss sg13_lv_nmos w=0.25u l=0.13u
 * inverter held at its own threshold by a long feedback gate, which needs no
 * particular swing and crosses near the middle of the one it gets.
 xcc n4 ac cap_cmim w=7u l=7u                                ; about 75 fF, so n4's swing reaches ac nearly whole
-xmri sh ac vddd vddd sg13_lv_pmos w=2u l=0.13u                ; small, light on n4 and on the coupling
-xmrn sh ac vss vss sg13_lv_nmos w=1u l=0.13u
+xmri sh ac vddd vddd sg13_lv_pmos w=3u l=0.13u              ; 2u left sh at 0.22 to 0.85 V at ss_cold, top code; 4u slows the ring 4 %
+xmrn sh ac vss vss sg13_lv_nmos w=1.5u l=0.13u
 xmfn ac test_en sh vss sg13_lv_nmos w=0.3u l=1u             ; feedback gate, long and weak, open while stopped
 xmfp ac enb sh vddd sg13_lv_pmos w=0.3u l=1u
 xmst ac enb vss vss sg13_lv_nmos w=0.3u l=0.13u             ; stopped: ac low, sh high, no current
@@ -100,8 +100,10 @@ xmst ac enb vss vss sg13_lv_nmos w=0.3u l=0.13u             ; stopped: ac low, s
 * output buffer
 * A fanout of two a stage keeps the edges short enough at ss_cold (78 ps a
 * fanout-three inverter there) for the latch clock to toggle at the top code.
-xmb1p ob sh vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
-xmb1n ob sh vss vss sg13_lv_nmos w=2u l=0.13u
+* sh swings only about 0.25 to 0.82 V at ss_cold at the top code, so ob's
+* threshold must sit near its middle: 7u/3u or 8u/4u here stopped the clock.
+xmb1p ob sh vddd vddd sg13_lv_pmos w=6u l=0.13u ng=2        ; fanout two from sh
+xmb1n ob sh vss vss sg13_lv_nmos w=3u l=0.13u
 xmb2p ring_clk ob vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2     ; drives the mux and the divider
 xmb2n ring_clk ob vss vss sg13_lv_nmos w=4u l=0.13u
 

@@ -130,10 +130,29 @@ made fewer than three edges in an 8 ns window, so they read as dead. The bench n
 steps at most 10 ps, runs the lowest coarse code for 34 ns and the others for 24 ns,
 and counts every edge after 10 ns.
 
-Latch clock duty at the top codes (open)
-----------------------------------------
+Ring clock stuck high at the top codes at ss_cold
+-------------------------------------------------
 
-Above about 3 GHz the latch clock's duty moves far from 50 %: the buffer chain's
-edges become a large part of the period, and the errors of its stages add. At the
-top codes at tt and ss_hot the clock hardly falls. The duty rows are open in
-signoff/pending with their figures.
+In the whole sign-off run the divider bench gave no CLK_DIV edge at ss_cold, and
+the ring bench read a latch clock duty of 77 to 81 % at the four top codes there.
+At 2.67 GHz the restoring inverter sh swung only between 0.22 and 0.85 V, the
+buffer passed 0 to 0.89 V to ring_clk, and the latch clock stayed between 0.47 and
+1.09 V, so neither the latch nor the divider was clocked; ring_clk still crossed
+half VDDD, so the ring_high row read 2.67 GHz and passed. The restoring inverter
+went from 2u/1u to 3u/1.5u and the first buffer from 4u/2u to 6u/3u, each a
+fanout of two. In single runs at the top code at ss_cold the latch clock then swings
+0.03 to 0.98 V at 2.60 GHz and the divider counts. The margin is thin: a 4u/2u
+restoring inverter slowed the ring to 2.55 GHz, and a first buffer of 7u/3u or
+8u/4u behind the 3u/1.5u inverter stopped the clock again.
+
+Latch clock duty (open)
+-----------------------
+
+The latch clock's duty is 44 to 47 % at tt, ss_hot and ff_cold over most codes and
+48 to 53 % at ss_cold, against the project's rows of 45 to 55 %. Its cause is not
+isolated yet; the restoring inverter crosses near the middle of its input, so the
+shape of the ring's node n4 and the unequal rise and fall of the buffer chain are
+the candidates. Single runs with a 5u nmos in the ring_clk driver, or a 7u pmos in
+the first buffer, moved the duty at the lowest code at ss_hot by at most one
+percent; the first pushed the top code at ss_cold to 54.8 % and the second stopped
+the clock there. The duty rows are open in signoff/pending with their figures.

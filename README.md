@@ -50,7 +50,38 @@ from the run `signoff run signoff/antslicer.toml` of this release, at the corner
 -40 C). Nothing is drawn or extracted yet, and the model is not built yet. A figure
 that misses its limit is listed in signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| delay, clock to DOUT (ps) | at most 350, extracted | 176.7 | 298.0 | 300.6 | 115.3 | met on the schematic; layout not drawn yet |
+| channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
+| decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.86 | | 3.01 | | met |
+| input noise, .noise estimate (mV rms) | at most 1.0 | 0.278 (27 C), 0.359 (125 C) | | | | met |
+| supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.501 | | | | met |
+| ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
+| ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.63 | met |
+| ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
+| stretch: wrong decisions at 2.5 GHz | 0, extracted | 0 | | | | met on the schematic, gates nothing |
+| model delay against extraction (%) | at most 15 | | | | | not built yet |
+| logic bench, reset test, slack, routing | | | | | | not built yet |
+
+The project's own rows, from the design review:
+
+| row | bound | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| clock mux delay (ps) | at most 30 | 9.1 | 14.7 | 17.3 | 7.0 | met |
+| held output from its rail (% of VDDA) | at most 10 | 5.1 | 4.9 | 5.2 | 6.2 | met |
+| smallest input at the sampling instants (mV) | at least 9.5 | 9.93 | 10.47 | 10.35 | 9.39 | open |
+| injected offset, both signs (mV) | 9 to 11 | 10.004 | 8.991 | 8.999 | 11.010 | open |
+| preamp gain (V/V) | 3 to 5 | 3.99 | 3.04 | 4.07 | 4.95 | met |
+| preamp bandwidth, latch load (GHz) | at least 2 | 3.09 | 2.75 | 2.63 | 3.51 | met |
+| preamp output common mode (mV) | at least 780 | 851 | 776 | 836 | 906 | open |
+| preamp tail Vds - Vdsat, test mode on (mV) | at least 50 | 182 | 97 | 98 | 270 | met |
+| divider miscounts at the ring's top code | 0 | 0 | 0 | 0 | 0 | met |
+| latch clock duty over every ring code (%) | 45 to 55 | 43.1 to 47.5 | 42.4 to 47.1 | 47.2 to 52.8 | 43.5 to 47.7 | open (lower bound) |
+| ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
+
+The open rows stand in signoff/pending with their causes.
 
 ## Using it
 
