@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases unit signoff pending test clean
+.PHONY: channel typical cases layout rules unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -19,11 +19,26 @@ cases:
 	$(PYTHON) benches/prbs.py --bits 210 --rate 1.25e9 --output tests/cases/channel_prbs7.sp
 	$(PYTHON) benches/prbs.py --bits 210 --rate 2.5e9 --output tests/cases/channel_fast_prbs7.sp
 
+# drawn cells, each placed by its own klayout script
+DRAWN := preamp strongarm sr_latch
+KLAYOUT ?= klayout
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -rd output=$@ -r $<
+
+# the kit's latch-up tie distance and wide-metal spacing, measured on every drawn cell
+rules: layout
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS and OPEN go on
-signoff:
+signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config | tee build/signoff.log; \
@@ -34,7 +49,7 @@ pending:
 	@echo "signoff/pending, the figures not met yet and the parts not built:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit rules signoff pending
 
 clean:
 	rm -rf build

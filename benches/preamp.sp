@@ -26,8 +26,10 @@ rsign sign_source sign 50
 xbias nbias vdda_preamp 0 bias
 xpre inp inn outp outn nbias vdda_preamp 0 preamp
 
-* latch in reset as the load
+* latch in reset as the load, over the estimated route
 xlatch outp outn clock setb resetb vdda 0 strongarm
+xcwp outp 0 cparasitic c=3f
+xcwn outn 0 cparasitic c=3f
 vclock clock_source 0 0
 rclock clock_source clock 50
 

@@ -15,4 +15,12 @@ xmux clk ring_clk test_en latch_clk vdda vddd vss clock_mux
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd vss ring
 xdiv ring_clk clk_div vddd vss divider
 
+* routes between the drawn cells, estimated
+* they stay here, in the cell that is not drawn, so extracting one block does not drop them
+xcw1 outp vss cparasitic c=3f     ; preamp to latch
+xcw2 outn vss cparasitic c=3f
+xcw3 setb vss cparasitic c=1.5f   ; latch to sr latch
+xcw4 resetb vss cparasitic c=1.5f
+xcw5 dout vss cparasitic c=2f     ; dout to its buffers and the sampling flip-flop
+xcw6 dout_b vss cparasitic c=2f
 .ends antslicer

@@ -10,9 +10,4 @@ xm2 outp inn tail vss sg13_lv_nmos w=30u l=0.3u ng=6   ; 9 um2 for 1.8 mV offset
 
 * tail
 xm3 tail nbias vss vss sg13_lv_nmos w=150u l=1u ng=30   ; 10x bias diode, wide for headroom at ss_cold
-
-* wire loads
-xcw1 outp vss cparasitic c=3f   ; estimated route to the latch
-xcw2 outn vss cparasitic c=3f   ; estimated route to the latch
-xcw3 tail vss cparasitic c=2f   ; estimated route
 .ends preamp

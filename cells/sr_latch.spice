@@ -21,10 +21,4 @@ xm11 set setb vdda vdda sg13_lv_pmos w=1.5u l=0.13u     ; fast rise into xm10
 xm12 set setb vss vss sg13_lv_nmos w=0.5u l=0.13u       ; only pulls set low in reset
 xm13 reset resetb vdda vdda sg13_lv_pmos w=1.5u l=0.13u
 xm14 reset resetb vss vss sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-xcw1 dout vss cparasitic c=2f
-xcw2 dout_b vss cparasitic c=2f
-xcw3 set vss cparasitic c=0.5f
-xcw4 reset vss cparasitic c=0.5f
 .ends sr_latch

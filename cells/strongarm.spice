@@ -19,11 +19,4 @@ xm7 setb clk vdda vdda sg13_lv_pmos w=2u l=0.13u      ; full reset within the lo
 xm8 resetb clk vdda vdda sg13_lv_pmos w=2u l=0.13u
 xm9 dip clk vdda vdda sg13_lv_pmos w=2u l=0.13u       ; clears residue of the last decision
 xm10 din clk vdda vdda sg13_lv_pmos w=2u l=0.13u
-
-* wire loads
-xcw1 setb vss cparasitic c=1.5f
-xcw2 resetb vss cparasitic c=1.5f
-xcw3 tail vss cparasitic c=1f
-xcw4 dip vss cparasitic c=0.5f
-xcw5 din vss cparasitic c=0.5f
 .ends strongarm
