@@ -15,7 +15,7 @@ typical: channel
 
 # line patterns of the benches
 cases:
-	$(PYTHON) benches/prbs.py --pattern 01010101111111000000 --rate 1.25e9 --reference cm --output tests/cases/delay_pattern.sp
+	$(PYTHON) benches/prbs.py --pattern 01010101111111000000 --rate 1.25e9 --output tests/cases/delay_pattern.sp
 	$(PYTHON) benches/prbs.py --bits 210 --rate 1.25e9 --output tests/cases/channel_prbs7.sp
 	$(PYTHON) benches/prbs.py --bits 210 --rate 2.5e9 --output tests/cases/channel_fast_prbs7.sp
 
@@ -41,7 +41,9 @@ unit:
 signoff: layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config | tee build/signoff.log; \
+	  echo "$$config: signoff run took $$(( $$(date +%s) - start )) s of wall time"; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: not PASS or OPEN"; exit 1; }; \
 	done
 

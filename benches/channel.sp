@@ -8,6 +8,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_logic}
 
 * line: 50 ohm sources, ac-coupled, at zero differential through the operating point
+elinep emfp 0 pattern 0 0.5
+elinen emfn 0 pattern 0 -0.5
 rlinep emfp linep 50
 rlinen emfn linen 50
 ccp linep inp 10n
@@ -33,6 +35,17 @@ xbuf1 dout_y dout vdda 0 sg13g2_buf_2
 xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
+* the termination differs by corner, so the pattern is scaled for exactly 10 mV at the pins
+ac lin 1 50meg 50meg
+let pins = mag(v(inp) - v(inn))
+let half = 0.005 / pins
+let other = -half
+let emf_mv = 2000 * half
+set plus = "$&half"
+set minus = "$&other"
+alter @elinep[gain] = $plus
+alter @elinen[gain] = $minus
+echo "emf_mv = $&emf_mv"
 save v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
 tran 2p 171n
 wrdata channel.txt v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)

@@ -9,6 +9,8 @@ vddd vddd 0 {vdd_logic}
 
 * line, dc-coupled through 50 ohm
 vcm cm 0 0.75
+elinep emfp cm pattern 0 0.5
+elinen emfn cm pattern 0 -0.5
 rlinep emfp inp 50
 rlinen emfn inn 50
 
@@ -35,7 +37,18 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 vhold hold 0 pwl(0 0 9.6n 0 9.61n 1 13.5n 1 13.51n 0 14.4n 0 14.41n 1 18.3n 1)
 
 .control
+* the termination differs by corner, so the pattern is scaled for exactly 10 mV at the pins
+ac lin 1 50meg 50meg
+let pins = mag(v(inp) - v(inn))
+let half = 0.005 / pins
+let other = -half
+let emf_mv = 2000 * half
+set plus = "$&half"
+set minus = "$&other"
+alter @elinep[gain] = $plus
+alter @elinen[gain] = $minus
+echo "emf_mv = $&emf_mv"
 tran 1p 18.3n
-wrdata delay.txt v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(hold)
+wrdata delay.txt v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(hold) v(inp) v(inn)
 .endc
 .end

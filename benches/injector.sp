@@ -31,7 +31,7 @@ vtest test_source 0 pwl(0 {vdd_logic} 12.1u {vdd_logic} 12.1001u 0)
 rtest test_source test_en 50
 
 .control
-save v(inp) v(inn)
+save v(inp) v(inn) v(vdda)
 tran 2n 24u
 let diff = v(inp) - v(inn)
 let common = (v(inp) + v(inn)) / 2
@@ -45,6 +45,11 @@ meas tran cm avg common from=50n to=90n
 meas tran neg avg diff from=11.9u to=12u
 meas tran off avg diff from=23.9u to=24u
 
+let supply = -1
+let cm_off = -1
+meas tran supply avg v(vdda) from=50n to=90n
+meas tran cm_off avg common from=23.9u to=24u
+
 let pos_mv = 1000 * pos
 let neg_mv = -1000 * neg
 let off_uv = 1e6 * abs(off)
@@ -53,5 +58,17 @@ echo "pos_mv = $&pos_mv"
 echo "neg_mv = $&neg_mv"
 echo "off_uv = $&off_uv"
 echo "cm_mv = $&cm_mv"
+
+* the offset follows 10 mV x VDDA / 1.2 V, because the tester knows VDDA well
+let law_mv = 10 * supply / 1.2
+let pos_law_pct = 100 * abs(pos_mv - law_mv) / law_mv
+let neg_law_pct = 100 * abs(neg_mv - law_mv) / law_mv
+let law_pct = max(pos_law_pct, neg_law_pct)
+let cm_shift_mv = 1000 * (cm - cm_off)
+echo "law_mv = $&law_mv"
+echo "pos_law_pct = $&pos_law_pct"
+echo "neg_law_pct = $&neg_law_pct"
+echo "law_pct = $&law_pct"
+echo "cm_shift_mv = $&cm_shift_mv"
 .endc
 .end

@@ -88,13 +88,14 @@ def channel(path, rate, bits, skip, start):
 
     difference = sample(time, waves["inp"] - waves["inn"], chosen[:-1])
     signs = np.where(np.asarray(pattern[skip:bits]) > 0, 1.0, -1.0)
-    least = float(np.min(difference * signs))
-    return {"errors": errors, "decisions": count, "min_input_mv": least * 1e3}
+    seen = difference * signs
+    return {"errors": errors, "decisions": count,
+            "min_input_mv": float(np.min(seen)) * 1e3, "max_input_mv": float(np.max(seen)) * 1e3}
 
 
 def delay(path, least_edges, skip=0):
-    """Clock mux, latch and SR latch delays for both DOUT edges, and the held rail."""
-    time, waves = load(path, ["clk", "latch_clk", "setb", "resetb", "dout", "dout_b", "vdda", "hold"])
+    """Clock mux, latch and SR latch delays for both DOUT edges, the held rail and the input."""
+    time, waves = load(path, ["clk", "latch_clk", "setb", "resetb", "dout", "dout_b", "vdda", "hold", "inp", "inn"])
     supply = float(np.median(waves["vdda"]))
     half = supply / 2
     clk_edges = crossings(time, waves["clk"], half, +1)
@@ -108,11 +109,12 @@ def delay(path, least_edges, skip=0):
     if period is None:
         raise MeasureError("fewer than three clock edges")
 
-    result = {"rise": [], "fall": [], "mux": [], "latch": [], "sr": []}
+    result = {"rise": [], "fall": [], "mux": [], "latch": [], "sr": [], "sampled": []}
     for edge in clk_edges[skip:]:
         latched = first_after(latch_edges, edge, period / 2)
         if latched is None:
             raise MeasureError(f"latch clock does not follow CLK at {edge:.4e} s")
+        result["sampled"].append(latched)
         rise = first_after(dout_rises, edge, period)
         fall = first_after(dout_falls, edge, period)
         if rise is None and fall is None:
@@ -147,6 +149,8 @@ def delay(path, least_edges, skip=0):
     high = np.maximum(waves["dout"][held], waves["dout_b"][held])
     low = np.minimum(waves["dout"][held], waves["dout_b"][held])
     distance = max(float(np.max(supply - high)), float(np.max(low)))
+    # input difference at the sampling instants, either sign
+    sampled = np.abs(sample(time, waves["inp"] - waves["inn"], np.array(result["sampled"])))
     return {
         "tcq_ps": max(max(result["rise"]), max(result["fall"])) * 1e12,
         "rise_ps": max(result["rise"]) * 1e12,
@@ -156,6 +160,8 @@ def delay(path, least_edges, skip=0):
         "sr_ps": max(result["sr"]) * 1e12,
         "held_pct": 100 * distance / supply,
         "missed_edges": missed,
+        "input_min_mv": float(np.min(sampled)) * 1e3,
+        "input_max_mv": float(np.max(sampled)) * 1e3,
     }
 
 
@@ -170,11 +176,42 @@ def divider(path, start, least):
     if len(divided) < least + 1:
         raise MeasureError(f"{len(divided)} CLK_DIV edges after {start:.3e} s, "
                            f"at least {least + 1} wanted")
+    period = float(np.median(np.diff(ring)))
+    return {"errors": miscounts(ring, divided), "cycles": len(divided) - 1,
+            "ring_ghz": 1e-9 / period}
+
+
+def miscounts(ring, divided):
+    """Divided cycles that do not hold exactly four ring cycles."""
     counts = np.array([np.count_nonzero((ring > a) & (ring <= b))
                        for a, b in zip(divided[:-1], divided[1:])])
-    period = float(np.median(np.diff(ring)))
-    return {"errors": int(np.count_nonzero(counts != 4)), "cycles": len(counts),
-            "ring_ghz": 1e-9 / period}
+    return int(np.count_nonzero(counts != 4))
+
+
+def ring_top(path, start, least):
+    """Frequency of one code, and the ring cycles that the latch clock or the divider miss.
+
+    A latch clock cycle counts only if it swings from below 20 % to above 80 % of VDDA,
+    so a clock that only wobbles about the middle is caught.
+    """
+    time, waves = load(path, ["ring_clk", "latch_clk", "clk_div", "vddd", "vdda"])
+    logic = float(np.median(waves["vddd"]))
+    analog = float(np.median(waves["vdda"]))
+    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    ring = ring[ring > start]
+    if len(ring) < least + 1:
+        raise MeasureError(f"{len(ring)} RING_CLK edges after {start:.3e} s, at least {least + 1} wanted")
+    highs = crossings(time, waves["latch_clk"], 0.8 * analog, +1)
+    lows = crossings(time, waves["latch_clk"], 0.2 * analog, -1)
+    swung = 0
+    for a, b in zip(ring[:-1], ring[1:]):
+        if np.any((highs > a) & (highs <= b)) and np.any((lows > a) & (lows <= b)):
+            swung += 1
+    divided = crossings(time, waves["clk_div"], logic / 2, +1)
+    divided = divided[divided > start]
+    errors = miscounts(ring, divided) if len(divided) >= 3 else len(ring) // 4
+    return {"fmax_ghz": 1e-9 * (len(ring) - 1) / (ring[-1] - ring[0]),
+            "latch_misses": len(ring) - 1 - swung, "divider_errors": errors}
 
 
 def ring_code(path, settle):
@@ -249,7 +286,7 @@ def ring(folder, settle, codes=32, fines=8):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring"])
+    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring", "ring_top"])
     parser.add_argument("path")
     parser.add_argument("--rate", type=float)
     parser.add_argument("--bits", type=int)
@@ -267,6 +304,8 @@ def main(argv=None):
             figures = ring(args.path, args.start)
         elif args.kind == "divider":
             figures = divider(args.path, args.start, args.cycles)
+        elif args.kind == "ring_top":
+            figures = ring_top(args.path, args.start, args.cycles)
         else:
             figures = delay(args.path, args.edges, args.skip)
     except MeasureError as error:

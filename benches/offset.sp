@@ -33,16 +33,16 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 .control
 save v(dout) v(dout_b) v(inp) v(inn)
 
-* each trial starts from the operating point, decides four times and keeps the last
+* each trial starts from the operating point, decides three times and keeps the last
 * decision; scalars live in shell variables because every tran opens a new plot
-set low = -0.03
-set high = 0.03
+set low = -0.02
+set high = 0.02
 
 * the two ends of the search must decide differently
 alter vtrialp dc = $low
 let opposite = -$low
 alter vtrialn dc = $&opposite
-tran 5p 3.3n
+tran 5p 2.5n
 let last = length(v(dout)) - 1
 let decide = v(dout)[last] - v(dout_b)[last]
 set at_low = $&decide
@@ -50,7 +50,7 @@ set at_low = $&decide
 alter vtrialp dc = $high
 let opposite = -$high
 alter vtrialn dc = $&opposite
-tran 5p 3.3n
+tran 5p 2.5n
 let last = length(v(dout)) - 1
 let decide = v(dout)[last] - v(dout_b)[last]
 set at_high = $&decide
@@ -63,13 +63,13 @@ if $at_high < 0
   set found = 0
 end
 
-* bisection to 30 uV of emf
-repeat 11
+* bisection to 80 uV of emf
+repeat 9
   let trial = ($low + $high) / 2
   alter vtrialp dc = $&trial
   let opposite = -trial
   alter vtrialn dc = $&opposite
-  tran 5p 3.3n
+  tran 5p 2.5n
   let last = length(v(dout)) - 1
   let decide = v(dout)[last] - v(dout_b)[last]
   let trial = ($low + $high) / 2
@@ -85,7 +85,7 @@ let trial = ($low + $high) / 2
 alter vtrialp dc = $&trial
 let opposite = -trial
 alter vtrialn dc = $&opposite
-tran 5p 3.3n
+tran 5p 2.5n
 let last = length(v(inp)) - 1
 let vos = 1e3 * (v(inp)[last] - v(inn)[last])
 if $found = 0

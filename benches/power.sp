@@ -7,7 +7,9 @@ antslicer supply current at 1.25 GHz, test mode off
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_logic}
 
-* line: 50 ohm sources, ac-coupled
+* line: 50 ohm sources, ac-coupled, 20 mV of emf
+elinep emfp 0 pattern 0 0.01
+elinen emfn 0 pattern 0 -0.01
 rlinep emfp linep 50
 rlinen emfn linen 50
 ccp linep inp 10n

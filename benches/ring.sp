@@ -1,45 +1,7 @@
 ring oscillator started from the stopped state at every code
 .include $ROOT/cells/antslicer.spice
 .options method=gear reltol=1e-4
-
-* the ring has a supply of its own here, so its stopped current can be read
-vring_supply vddd_ring 0 {vdd_logic}
-vlogic vddd 0 {vdd_logic}
-vanalog vdda 0 {vdd}
-
-* codes, static in a run, through 50 ohm
-.param code1=0 code0=0 code_f2=0 code_f1=0 code_f0=0
-vcoarse1 coarse1_src 0 {code1*vdd_logic}
-vcoarse0 coarse0_src 0 {code0*vdd_logic}
-vfine2 fine2_src 0 {code_f2*vdd_logic}
-vfine1 fine1_src 0 {code_f1*vdd_logic}
-vfine0 fine0_src 0 {code_f0*vdd_logic}
-rcoarse1 coarse1_src coarse1 50
-rcoarse0 coarse0_src coarse0 50
-rfine2 fine2_src fine2 50
-rfine1 fine1_src fine1 50
-rfine0 fine0_src fine0 50
-
-* TEST_EN rises at 2 ns, CLK held low in test mode
-vtest test_src 0 pulse(0 {vdd_logic} 2n 100p 100p 1 2)
-rtest test_src test_en 50
-vclk clk_src 0 0
-rclk clk_src clk 50
-
-* the ring with its real loads: the clock mux into the StrongARM, and the divider
-xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd_ring 0 ring
-xmux clk ring_clk test_en latch_clk vdda vddd 0 clock_mux
-xdiv ring_clk clk_div vddd 0 divider
-
-* the latch sees a 10 mV split on the preamplifier's common mode, so it keeps deciding
-vinp inp 0 0.855
-vinn inn 0 0.845
-xlatch inp inn latch_clk setb resetb vdda 0 strongarm
-xcs setb 0 cparasitic c=2f
-xcr resetb 0 cparasitic c=2f
-
-* the self-test logic's clock input, an estimate until the logic is placed
-xcdiv clk_div 0 cparasitic c=10f
+.include $ROOT/benches/ring_fixture.inc
 
 .control
 save ring_clk latch_clk i(vring_supply) vddd_ring vdda

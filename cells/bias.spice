@@ -2,7 +2,7 @@
 
 * the reference resistor has the width of the preamp loads, so the load drop follows
 * vdda - vgs and the sheet resistance cancels
-xr1 vdda nbias vss rppd w=2u l=222.7u                  ; 28.8 kohm, 12.4 preamp loads for 30 uA
+xr1 vdda nbias vss rppd w=2u l=222.7u                  ; 28.8 kohm, 13.3 preamp loads for 30 uA
 xm1 nbias nbias vss vss sg13_lv_nmos w=15u l=1u ng=3   ; tenth of the preamp tail, same fingers
 
 * wire loads

@@ -94,6 +94,10 @@ def test_channel_reports_the_smallest_input(tmp_path):
     assert measure.channel(path, 1.25e9, 40, 5, 2e-9)["min_input_mv"] == pytest.approx(9.0, rel=1e-6)
     path = channel_record(tmp_path, bits, weak=(30, 4.0e-3))
     assert measure.channel(path, 1.25e9, 40, 5, 2e-9)["min_input_mv"] == pytest.approx(8.0, rel=1e-6)
+    path = channel_record(tmp_path, bits, weak=(12, 5.4e-3))
+    figures = measure.channel(path, 1.25e9, 40, 5, 2e-9)
+    assert figures["max_input_mv"] == pytest.approx(10.8, rel=1e-6)
+    assert figures["min_input_mv"] == pytest.approx(10.0, rel=1e-6)
 
 
 def test_channel_counts_a_late_decision_as_wrong(tmp_path):
@@ -102,7 +106,7 @@ def test_channel_counts_a_late_decision_as_wrong(tmp_path):
     assert measure.channel(path, 1.25e9, 40, 5, 2e-9)["errors"] > 0
 
 
-def delay_record(tmp_path, rise_delay, fall_delay, held_sag=0.0):
+def delay_record(tmp_path, rise_delay, fall_delay, held_sag=0.0, inputs=None):
     period = 800e-12
     time = np.arange(0, 10 * period, 1e-12)
     clock = square(time, period, 0.5 * period)
@@ -123,7 +127,14 @@ def delay_record(tmp_path, rise_delay, fall_delay, held_sag=0.0):
     dout = edge_wave(time, changes, levels, rise=2e-12)
     hold = ((time > 4.2 * period) & (time < 7.2 * period)).astype(float)
     dout = dout - held_sag * hold * (time > 5 * period) * (time < 5.1 * period)
-    columns = [clock, latch_clock, setb, resetb, dout, SUPPLY - dout, np.full_like(time, SUPPLY), hold]
+    # the line carries 10 mV, or the given amplitude a cycle, of the sign of the next bit
+    amplitude = np.full(len(bits), 10e-3) if inputs is None else np.asarray(inputs)
+    difference = np.zeros_like(time)
+    for index, (bit, level) in enumerate(zip(bits, amplitude)):
+        window = (time >= index * period) & (time < (index + 1) * period)
+        difference[window] = level if bit else -level
+    columns = [clock, latch_clock, setb, resetb, dout, SUPPLY - dout, np.full_like(time, SUPPLY), hold,
+               0.75 + difference / 2, 0.75 - difference / 2]
     return write_wrdata(tmp_path / "delay.txt", time, columns)
 
 
@@ -148,6 +159,21 @@ def test_delay_reports_a_sagging_held_output(tmp_path):
     assert measure.delay(delay_record(tmp_path, 150e-12, 200e-12), 4)["held_pct"] == pytest.approx(0, abs=0.1)
     figures = measure.delay(delay_record(tmp_path, 150e-12, 200e-12, held_sag=0.24), 4)
     assert figures["held_pct"] == pytest.approx(20, abs=0.5)
+
+
+def test_delay_reports_the_input_at_the_sampling_instants(tmp_path):
+    figures = measure.delay(delay_record(tmp_path, 150e-12, 200e-12), 4)
+    assert figures["input_min_mv"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["input_max_mv"] == pytest.approx(10.0, rel=1e-6)
+    levels = [10e-3] * 10
+    levels[3], levels[6] = 9.5e-3, 10.8e-3
+    figures = measure.delay(delay_record(tmp_path, 150e-12, 200e-12, inputs=levels), 4)
+    assert figures["input_min_mv"] == pytest.approx(9.5, rel=1e-6)
+    assert figures["input_max_mv"] == pytest.approx(10.8, rel=1e-6)
+    levels[3], levels[6] = 10.8e-3, 9.5e-3
+    figures = measure.delay(delay_record(tmp_path, 150e-12, 200e-12, inputs=levels), 4)
+    assert figures["input_min_mv"] == pytest.approx(9.5, rel=1e-6)
+    assert figures["input_max_mv"] == pytest.approx(10.8, rel=1e-6)
 
 
 def test_delay_fails_a_missed_sign_change(tmp_path):
@@ -291,3 +317,41 @@ def test_ring_fails_on_a_missing_code(tmp_path):
     (folder / "ring_17.txt").unlink()
     with pytest.raises(measure.MeasureError):
         measure.ring(folder, 10e-9)
+
+
+def ring_top_record(tmp_path, period, latch_low=0.0, count_every=4, stop_after=None):
+    time = np.arange(0, 16e-9, 1e-12)
+    ring = square(time, period, 2e-9)
+    latch = np.where(square(time, period, 2.02e-9) > 0, SUPPLY, latch_low)
+    if stop_after is not None:
+        latch = np.where(time > stop_after, SUPPLY, latch)
+    divided = square(time, count_every * period, 2.01e-9)
+    return write_wrdata(tmp_path / "ring_top.txt", time,
+                        [ring, latch, divided, np.full_like(time, SUPPLY), np.full_like(time, SUPPLY)])
+
+
+def test_ring_top_frequency_and_a_clean_clock(tmp_path):
+    figures = measure.ring_top(ring_top_record(tmp_path, 1 / 2.6e9), 6e-9, 10)
+    assert figures["fmax_ghz"] == pytest.approx(2.6, rel=2e-3)
+    assert figures["latch_misses"] == 0
+    assert figures["divider_errors"] == 0
+    assert measure.ring_top(ring_top_record(tmp_path, 1 / 1.3e9), 6e-9, 10)["fmax_ghz"] == pytest.approx(1.3, rel=2e-3)
+
+
+def test_ring_top_catches_a_latch_clock_that_only_wobbles(tmp_path):
+    figures = measure.ring_top(ring_top_record(tmp_path, 1 / 2.6e9, latch_low=0.5), 6e-9, 10)
+    assert figures["latch_misses"] in (24, 25)
+    figures = measure.ring_top(ring_top_record(tmp_path, 1 / 2.6e9, stop_after=11e-9), 6e-9, 10)
+    assert 10 <= figures["latch_misses"] <= 14
+
+
+def test_ring_top_catches_a_divide_by_two(tmp_path):
+    figures = measure.ring_top(ring_top_record(tmp_path, 1 / 2.6e9, count_every=2), 6e-9, 10)
+    assert figures["divider_errors"] > 5
+
+
+def test_ring_top_wants_enough_edges(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.ring_top(ring_top_record(tmp_path, 1 / 0.5e9), 6e-9, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_top(tmp_path / "absent.txt", 6e-9, 10)
