@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases layout rules unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -18,6 +18,19 @@ cases:
 	$(PYTHON) benches/prbs.py --pattern 01010101111111000000 --rate 1.25e9 --output tests/cases/delay_pattern.sp
 	$(PYTHON) benches/prbs.py --bits 210 --rate 1.25e9 --output tests/cases/channel_prbs7.sp
 	$(PYTHON) benches/prbs.py --bits 210 --rate 2.5e9 --output tests/cases/channel_fast_prbs7.sp
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results in doc/crossings.rst
+CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives ss_cold_vddd_high ss_cold_vdda_high ff_cold_vddd_high ff_cold_vdda_high
+CROSSING_BENCHES := preamp noise injector delay divider ring_top ring
+
+crossings:
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	    done ) & \
+	done; wait
+	@grep -h '^row ' $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).log))
 
 # drawn cells, each placed by its own klayout script
 DRAWN := preamp strongarm sr_latch

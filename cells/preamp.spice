@@ -7,8 +7,8 @@ xr2 vdda outp vss rppd w=2u l=16.8u
 * input pair
 * the gain spreads 1.64 times from ss_hot to ff_cold at L = 0.3 um against a window
 * of 3 to 5, so the width and the loads are set together for 3.03 and 4.97
-xm1 outn inp tail vss sg13_lv_nmos w=35u l=0.3u ng=7   ; 10.5 um2, 1.7 mV offset sigma
-xm2 outp inn tail vss sg13_lv_nmos w=35u l=0.3u ng=7
+xm1 outn inp tail vss sg13_lv_nmos w=35.2u l=0.3u ng=8   ; 10.6 um2, 1.7 mV offset sigma; even fingers end on tail
+xm2 outp inn tail vss sg13_lv_nmos w=35.2u l=0.3u ng=8
 
 * tail
 xm3 tail nbias vss vss sg13_lv_nmos w=150u l=1u ng=30   ; 10x bias diode, wide for headroom at ss_cold

@@ -156,3 +156,58 @@ the candidates. Single runs with a 5u nmos in the ring_clk driver, or a 7u pmos 
 the first buffer, moved the duty at the lowest code at ss_hot by at most one
 percent; the first pushed the top code at ss_cold to 54.8 % and the second stopped
 the clock there. The duty rows are open in signoff/pending with their figures.
+
+Preamplifier common mode low at ss_hot
+--------------------------------------
+
+The preamp bench gave 776 mV of output common mode at ss_hot against the
+project's 780 mV, with a gain of 3.04 there and 4.95 at ff_cold. The load drop
+follows VDDA less the bias diode's VGS, which is least at 125 C, and the gain
+spreads about 1.64 times from ss_hot to ff_cold whatever the width at L = 0.3 um,
+against a window of 3 to 5. Shorter loads alone would have taken the gain below 3
+at ss_hot. The pair was widened from 30 um to 35 um (seven fingers) for more gm
+per unit current and the loads shortened from 17.71 um to 16.8 um. The preamp
+bench then gives 790 mV at ss_hot, and a gain of 3.03 at ss_hot and 4.97 at
+ff_cold (schematic). Longer pairs spread the gain more (1.68 times at 0.4 um,
+1.70 at 0.5 um); 0.25 um spread it 1.60 times but lies outside the plan's range.
+
+Latch clock duty at the low ring codes (open)
+---------------------------------------------
+
+Single runs of the ring at one code, with the duty taken at each node of the
+output chain, located the loss. At the low codes the starved ring's rising edges
+are slow, and the AC-coupled restoring inverter, which sets its own bias, turns
+the skewed n4 waveform into a 58 to 62 % duty at sh. The buffers and the clock mux
+take back part of it, and the latch clock ends at 42 to 48 %. At the top code n4 is
+nearly symmetric and sh runs at 48.5 %, so the latch clock ends at 52 %. Restoring
+from n1, n2, n3 or n5 instead of n4 gave the same 44 to 46 % at tt, so the node is
+not the cause. Three changes were run at the lowest coarse code at tt, ss_hot and
+ff_cold, and at the top code at ss_cold:
+
+* a 16 um pmos in the clock mux's ring driver moved the low codes by 0.5 % and took
+  the top code at ss_cold from 52.2 to 59.2 %;
+* a 2.5 um or 3.5 um nmos in the restoring inverter brought the low codes to 46 to
+  51 % (2.5 um) but the top code at ss_cold to 65 % and 80 %;
+* the 2.5 um restoring nmos with a 4 um or 5 um nmos in the first buffer brought the
+  top code back to 53 to 58 % and the low codes back to 42 to 45 % at ss_hot.
+
+A static skew moves every code alike, while the spread over the codes (42.4 to
+52.8 %) is wider than the 10 % window. Balanced stage drive at the low codes would
+remove the cause, which means a change to the ring core and a new run of its range
+and top code. The rows stay open in signoff/pending.
+
+Top code lost under mismatch at ss_cold
+---------------------------------------
+
+The ring_top bench runs the top code at ss_cold with 20 fixed-seed mismatch
+samples. Every sample runs at 2.55 GHz or more, but in 5 to 8 samples the output
+chain does not follow: in some the restoring chain gives RING_CLK a swing of only
+0 to 0.74 V with a duty near 30 %, so CLK_DIV miscounts and the latch clock stays
+above 0.5 V, and in others the latch clock rises only to 0.83 V, short of 80 % of
+VDDA. Three changes were run with the same samples: the latch tail back at 8 um
+(less load on the latch clock), a 16 um / 8 um ring driver in the clock mux, and a
+5 um / 2.5 um first buffer (less load on sh). None removed the failing samples; at
+most the worst divider count went from 6 to 4 miscounts. The restoring inverter
+has too little swing at the top code for the threshold spread of the stages behind
+it. The rows ring_top_latch_clock and ring_top_divider stay open in
+signoff/pending.
