@@ -22,9 +22,14 @@ rtest test_source test_en 50
 vsign sign_source 0 {vdd_logic}
 rsign sign_source sign 50
 
-* preamp on its own supply for idd
-xbias nbias vdda_preamp 0 bias
+* preamp on its own supply, so that supply carries the tail current alone
+xbias nbias vdda 0 bias
 xpre inp inn outp outn nbias vdda_preamp 0 preamp
+
+* replica of the tail at the tail's drain voltage, for its saturation voltage
+* the drawn tail is renumbered in extraction and has no device name to probe
+erep replica_drain 0 xpre.tail 0 1
+xrep replica_drain nbias 0 0 sg13_lv_nmos w=300u l=1u ng=60
 
 * latch in reset as the load, over the estimated route
 xlatch outp outn clock setb resetb vdda 0 strongarm
@@ -34,7 +39,7 @@ vclock clock_source 0 0
 rclock clock_source clock 50
 
 .control
-save v(inp) v(inn) v(outp) v(outn) i(vddp) @n.xpre.xm3.nsg13_lv_nmos[ids] @n.xpre.xm3.nsg13_lv_nmos[vds] @n.xpre.xm3.nsg13_lv_nmos[vdss]
+save v(inp) v(inn) v(outp) v(outn) i(vddp)
 
 * normal mode
 ac dec 40 1meg 20g
@@ -50,28 +55,23 @@ echo "bw_ghz = $&bw_ghz"
 
 tran 10p 20n
 let common = (v(outp) + v(outn)) / 2
-let tail_current = @n.xpre.xm3.nsg13_lv_nmos[ids]
 let supply_current = -i(vddp)
 let vcm = -1
-let tail = -1
 let idd = -1
 meas tran vcm avg common from=10n to=20n
-meas tran tail avg tail_current from=10n to=20n
 meas tran idd avg supply_current from=10n to=20n
 let vcm_mv = 1000 * vcm
-let tail_ua = 1e6 * tail
-let idd_ua = 1e6 * idd
+let tail_ua = 1e6 * idd
 echo "vcm_mv = $&vcm_mv"
 echo "tail_ua = $&tail_ua"
-echo "idd_ua = $&idd_ua"
 
 * test mode, sign high
 * the margin is vds less the saturation voltage that psp reports as vdss
 alterparam test_mode=1
 reset
-save @n.xpre.xm3.nsg13_lv_nmos[vds] @n.xpre.xm3.nsg13_lv_nmos[vdss]
+save @n.xrep.nsg13_lv_nmos[vds] @n.xrep.nsg13_lv_nmos[vdss]
 tran 10p 20n
-let margin = @n.xpre.xm3.nsg13_lv_nmos[vds] - @n.xpre.xm3.nsg13_lv_nmos[vdss]
+let margin = @n.xrep.nsg13_lv_nmos[vds] - @n.xrep.nsg13_lv_nmos[vdss]
 let headroom = -1
 meas tran headroom min margin from=10n to=20n
 let tail_headroom_mv = 1000 * headroom

@@ -3,15 +3,15 @@ import itertools
 import pya
 
 # device sizes of the schematic
-PAIR_W = 35.2
-PAIR_NG = 8
-PAIR_L = 0.3
-TAIL_W = 150.0
-TAIL_NG = 30
+PAIR_W = 70.4
+PAIR_NG = 16
+PAIR_L = 0.25
+TAIL_W = 300.0
+TAIL_NG = 60
 TAIL_L = 1.0
 TAIL_ROWS = 3
 LOAD_W = 2.0
-LOAD_L = 16.8
+LOAD_L = 8.1
 
 # kit rules used below
 CONT = 0.16
