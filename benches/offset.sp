@@ -37,33 +37,10 @@ save v(dout) v(dout_b) v(inp) v(inn)
 * decision; scalars live in shell variables because every tran opens a new plot
 set low = -0.02
 set high = 0.02
+set pins = 0
 
-* the two ends of the search must decide differently
-alter vtrialp dc = $low
-let opposite = -$low
-alter vtrialn dc = $&opposite
-tran 5p 2.5n
-let last = length(v(dout)) - 1
-let decide = v(dout)[last] - v(dout_b)[last]
-set at_low = $&decide
-
-alter vtrialp dc = $high
-let opposite = -$high
-alter vtrialn dc = $&opposite
-tran 5p 2.5n
-let last = length(v(dout)) - 1
-let decide = v(dout)[last] - v(dout_b)[last]
-set at_high = $&decide
-
-set found = 1
-if $at_low > 0
-  set found = 0
-end
-if $at_high < 0
-  set found = 0
-end
-
-* bisection to 80 uV of emf
+* bisection to 80 uV of emf, keeping each trial's difference at the pins, so the
+* termination's spread does not enter the offset
 repeat 9
   let trial = ($low + $high) / 2
   alter vtrialp dc = $&trial
@@ -72,6 +49,8 @@ repeat 9
   tran 5p 2.5n
   let last = length(v(dout)) - 1
   let decide = v(dout)[last] - v(dout_b)[last]
+  let seen = 1e3 * (v(inp)[last] - v(inn)[last])
+  set pins = "$&seen"
   let trial = ($low + $high) / 2
   if decide > 0
     set high = $&trial
@@ -80,15 +59,14 @@ repeat 9
   end
 end
 
-* offset as the difference at the pins, so the termination's spread does not enter
-let trial = ($low + $high) / 2
-alter vtrialp dc = $&trial
-let opposite = -trial
-alter vtrialn dc = $&opposite
-tran 5p 2.5n
-let last = length(v(inp)) - 1
-let vos = 1e3 * (v(inp)[last] - v(inn)[last])
-if $found = 0
+* a search that never turned has its offset outside the range, and fails
+let vos = $pins
+let lowest = $low
+let highest = $high
+if lowest < -0.0199
+  let vos = 1000
+end
+if highest > 0.0199
   let vos = 1000
 end
 echo "vos_mv = $&vos"
