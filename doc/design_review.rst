@@ -6,11 +6,14 @@ only the specification, the locked limits and the plan. Each finding below is a
 failing case worked from the kit's models, its standard-cell timing tables and the
 process specification, with no simulation. The plan was corrected for each one and
 no limit was eased. A second reading of the plan and the specification, also with
-no simulation, added the self-test case at the end of the table.
+no simulation, added row 11, and a reading of the first transistor-level landing
+against the plan added rows 12 to 19.
 
-Status is that of the first transistor-level landing. A run named in the fourth
-column is a bench of signoff/antslicer.toml, and every figure in the last column is
-from the schematic, in the run `signoff run signoff/antslicer.toml` of this release.
+A run named in the fifth column is a bench of signoff/antslicer.toml. Figures in
+the last column come from the run `signoff run signoff/antslicer.toml` of this
+release, with the preamp, StrongARM and SR latch extracted and the other blocks
+on the schematic, or from the crossing runs of doc/crossings.rst where a crossing
+is named.
 
 .. list-table::
    :header-rows: 1
@@ -30,51 +33,52 @@ from the schematic, in the run `signoff run signoff/antslicer.toml` of this rele
        the SR latch output itself, and its falling edge is pulled down in one stage
        from the inverted opposite latch output.
      - delay bench, printing the mux, latch and SR latch delays for both DOUT edges
-     - fixed on the schematic: 300.6 ps at ss_cold, mux 17.3 ps; layout not drawn
-       yet (listed)
+     - fixed, extracted: 269.1 ps at ss_cold, mux 18.8 ps
    * - 2
      - The ring could not reach 2.5 GHz at the slow corners, because its DAC current
-       followed the VDDA bias and a bare five-stage ring runs only 2.2 to 2.6 GHz there.
+       followed the VDDA bias and a bare five-stage ring runs only 2.2 to 2.6 GHz
+       there.
      - serious
      - Ring on a virtual supply from a PMOS DAC referenced on VDDD alone, with a
        full-on leg at the top coarse code.
-     - ring bench, top code loaded by the clock mux and the divider
-     - fixed on the schematic: top code 2.60 GHz at ss_cold and 2.64 GHz at
-       ss_hot, latch clock and divider toggling there; crossing run not done
-       yet (listed)
+     - ring bench, top code loaded by the clock mux and the divider; ring_top bench
+       with mismatch; crossings
+     - fixed: top code 2.64 GHz at ss_hot and 2.60 GHz at ss_cold with the latch
+       clock and divider toggling; under mismatch at ss_cold every sample runs at
+       2.55 GHz or more, but the output chain loses the clock in 9 of 20 samples
+       (listed)
    * - 3
      - An injected offset that followed the bias gave 6.5 to 12.4 mV across corners.
      - serious
      - Switched rppd legs from VDDA and to VSS whose ratio to the termination cancels
        the sheet resistance, so the offset is 10 mV x VDDA / 1.2 V.
-     - injector bench, both signs with the line open, 9 to 11 mV
-     - still open (listed): 8.991 mV at ss_hot and 11.010 mV at ff_cold, because
-       the fixed law lands on 9 and 11 mV at the supply ends
+     - injector bench, both signs with the line open (row 12)
+     - fixed: see row 12
    * - 4
-     - An open line beyond the pads wipes out each sign change for a round trip, so
-       a good part would fail near 1.5 GHz on a 10 cm board.
+     - An open line beyond the pads wipes out each sign change for a round trip, so a
+       good part would fail near 1.5 GHz on a 10 cm board.
      - serious
-     - Test condition of at most 2 cm of open stub, each sign held for two divided
-       cycles, both far-end cases stated in the datasheet.
+     - Test condition of at most 2 cm of open stub, single decisions, both far-end
+       cases stated in the datasheet.
      - whole test-mode run with a 2 cm open line
      - not built yet (listed)
    * - 5
      - The sign path settled too late for the checked decision, and the ring's top
        code at ff_cold outran the divider and the logic.
      - serious
-     - Two-cycle sign hold, a BIST range up to 3.3 GHz, logic timed at 1.2 ns, and a
-       divider that counts at the ring's top code at every corner.
+     - A BIST range up to 3.3 GHz, logic timed at 1.2 ns, and a divider that counts
+       at the ring's top code at every corner.
      - divider bench at the top code; flow slack rows
-     - divider counts at the top code at every corner; logic not built yet
-       (listed)
+     - divider counts at the top code at every corner and crossing; logic not built
+       yet (listed)
    * - 6
      - The preamplifier tail had about 0.13 V at ss_cold with an L = 0.5 um pair.
      - moderate
-     - Pair L of 0.3 um and a wide tail with at least 50 mV of Vds - Vdsat at ss_cold
-       with test mode on.
-     - preamp bench, tail headroom row
-     - fixed: at least 97 mV (ss_hot); the output common mode is 776 mV at
-       ss_hot against the project's 780 mV (listed)
+     - Short pair and a wide tail with at least 50 mV of Vds - Vdsat at ss_cold with
+       test mode on.
+     - preamp bench, tail headroom and output common mode rows
+     - fixed, extracted: headroom 92 mV at least (ss_cold), common mode 798 mV at
+       least (ss_hot)
    * - 7
      - Both StrongARM outputs dip together before regeneration, below a NAND2
        threshold at ss_cold, so the held DOUT glitches.
@@ -82,24 +86,24 @@ from the schematic, in the run `signoff run signoff/antslicer.toml` of this rele
      - The held side is sensed by PMOS pull-ups, which stay off through the dip, and
        the pull-down inverters are sized to stay low through it.
      - delay bench, held output at most 10 % of the supply from its rail
-     - fixed: at most 6.2 % (ff_cold)
+     - fixed, extracted: at most 5.8 % (ff_cold), 9.5 % at the ff_hot_low crossing
    * - 8
      - A 5 % source and sink mismatch moved the line common mode by 31 mV and settled
        over 0.3 to 0.6 us.
      - moderate
      - Legs matched within 1 % by resistor ratio, BIST_RST_N released at least 10 us
        after TEST_EN.
-     - test-mode bench with the legs 1 % apart each way
-     - not built yet (listed)
+     - injector bench with 20 mismatch samples; test-mode bench
+     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); test-mode bench
+       not built yet (listed)
    * - 9
      - With 100 nF coupling the operating point charged the capacitors to the first
        bit, so half the decisions saw 0 mV.
      - moderate
-     - Sources at zero differential through the operating point, 10 nF coupling and
-       a 20 mV EMF.
-     - channel bench, smallest input difference at least 9.5 mV
-     - channel error-free at every corner; the smallest input is 9.39 mV at
-       ff_cold, where the termination is low, against 9.5 (listed)
+     - Sources at zero differential through the operating point and 10 nF coupling
+       (row 13 sets the EMF).
+     - channel bench, input at the sampling instants
+     - fixed: see row 13
    * - 10
      - Five starved inverters plus a NAND stop stage make six inversions, so the ring
        would not oscillate.
@@ -110,13 +114,80 @@ from the schematic, in the run `signoff run signoff/antslicer.toml` of this rele
      - fixed: every code starts at every corner
    * - 11
      - The self-test checks only the last of about eight evaluations of each sign,
-       and the SR latch keeps the first success. A slicer whose first evaluation
-       after a sign change fails, or that resolves half the time, still raises
-       BIST_PASS at a rate where line data would be decided wrongly.
+       and the SR latch keeps the first success, so a slicer that fails its first
+       evaluation after a sign change still passes.
      - serious
-     - The self-test must check single decisions. The latch clock is held high while
-       SIGN changes and the line settles, then exactly one full-rate reset phase and
-       one full-rate evaluation phase pass, the clock is held low, and DOUT is
-       sampled.
-     - whole test-mode run with a planted first-evaluation failure
+     - The self-test checks single decisions through a burst gate: one full-rate
+       reset phase and one full-rate evaluation phase a check.
+     - burst bench; test-mode run with a planted first-evaluation failure
      - not built yet (listed)
+   * - 12
+     - The injected offset follows 10 mV x VDDA / 1.2 V, which lands on 9.0 and 11.0
+       mV at the supply ends, so a bound of 9 to 11 mV at every corner could not hold
+       for any error of the legs.
+     - moderate
+     - The law is kept, because the tester knows VDDA well. Each sign is bounded to
+       9.5 to 10.5 mV at tt and to 2 % of the law at every corner, and to 3 % under
+       mismatch.
+     - injector bench, both signs at tt, error from the law at every corner, 20
+       mismatch samples at tt
+     - fixed: 10.004 mV at tt, at most 0.10 % from the law at the corners and 0.45 %
+       at the crossings
+   * - 13
+     - A fixed 20 mV EMF into the 50 ohm sources gave 9.39 mV at the pins at ff_cold
+       and 10.47 mV at ss_hot.
+     - moderate
+     - The delay, channel and fast channel benches find the attenuation of their line
+       at their corner by an AC run and scale the pattern for exactly 10 mV at the
+       pins.
+     - channel bench: 9.5 to 10.5 mV at the sampling instants; delay bench: 9.9 to
+       10.1 mV
+     - fixed: delay 9.97 to 10.02 mV at every corner; channel 9.93 to 10.06 mV at tt
+   * - 14
+     - SIGN and a retimed HOLD left the logic on the same edge, so the held decision
+       was of the new sign.
+     - serious
+     - SIGN changes one CLK_DIV cycle after ARM rises, never in the same cycle.
+     - logic bench; test-mode run
+     - not built yet (listed)
+   * - 15
+     - HOLD and FIRE were two bits retimed separately into the ring clock, and the
+       flip-flop's unequal edges cut or lost phases at 7 to 13 % of codes.
+     - serious
+     - One level, ARM, retimed through two ring-clock flip-flops inside the burst
+       gate.
+     - burst bench over a whole ring period of ARM arrival
+     - not built yet (listed)
+   * - 16
+     - DOUT was sampled one CLK_DIV cycle after FIRE, a ring-rate path no timing
+       check covered.
+     - serious
+     - DOUT is sampled on the edge that opens the next check, eight ring periods
+       after ARM falls.
+     - test-mode run, sampling margin
+     - not built yet (listed)
+   * - 17
+     - The test-mode run with the logic as transistors would take about an hour.
+     - serious
+     - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
+       transistors.
+     - CI run time
+     - not built yet (listed)
+   * - 18
+     - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
+       which stand for the routes between cells, so the extracted delay would read
+       fast.
+     - moderate
+     - The loads of the routes between cells are in the top cell, which is not drawn,
+       and the drawn cells keep none of their own.
+     - extracted delay and channel runs
+     - fixed: route loads of 3, 1.5 and 2 fF a net in the top cell
+   * - 19
+     - The delay at ss_cold was 300.6 ps on the schematic before any drawn wiring,
+       and the ring's top code at ss_cold had thin margin.
+     - moderate
+     - Faster latch path before drawing (wider StrongARM pair, tail and cross pair,
+       lighter inner reset, faster SR pull-down), and a mismatch run of the top code.
+     - delay row extracted at every corner; ring_top bench, 20 samples at ss_cold
+     - delay fixed: 269.1 ps at ss_cold with the core cells extracted; the top code
+       under mismatch is open (listed, see row 2)

@@ -10,7 +10,7 @@ StrongARM regeneration stalled at the slow corners
 With 0.13 um devices throughout and a 4 um / 3 um cross-coupled pair, both latch
 outputs hung near 0.55 V for about 200 ps at ss_hot and ss_cold with 40 mV at the
 latch inputs, and DOUT followed the clock by 317 ps at ss_cold before the clock mux.
-At 1.08 V on slow silicon Vtn + |Vtp| is close to the supply, so near mid-rail both
+At 1.08 V on slow silicon the sum of the NMOS and PMOS thresholds is close to the supply, so near mid-rail both
 pairs are barely on, and the wide pair loaded itself. The PMOS pair was cut to
 1.5 um, the NMOS pair was given L = 0.2 um for its lower threshold, and the reset
 devices were widened to 2 um. The block bench then gave about 230 ps at ss_cold.
@@ -165,11 +165,64 @@ project's 780 mV, with a gain of 3.04 there and 4.95 at ff_cold. The load drop
 follows VDDA less the bias diode's VGS, which is least at 125 C, and the gain
 spreads about 1.64 times from ss_hot to ff_cold whatever the width at L = 0.3 um,
 against a window of 3 to 5. Shorter loads alone would have taken the gain below 3
-at ss_hot. The pair was widened from 30 um to 35 um (seven fingers) for more gm
-per unit current and the loads shortened from 17.71 um to 16.8 um. The preamp
-bench then gives 790 mV at ss_hot, and a gain of 3.03 at ss_hot and 4.97 at
-ff_cold (schematic). Longer pairs spread the gain more (1.68 times at 0.4 um,
-1.70 at 0.5 um); 0.25 um spread it 1.60 times but lies outside the plan's range.
+at ss_hot. The pair was first widened from 30 um to 35 um for more gm per unit
+current and the loads shortened from 17.71 um to 16.8 um, which gave 790 mV at
+ss_hot and a gain of 3.03 at ss_hot and 4.97 at ff_cold on the schematic. Longer
+pairs spread the gain more (1.68 times at 0.4 um, 1.70 at 0.5 um), and 0.25 um
+spreads it 1.60 times. The pair now has L = 0.25 um (see the next entry), which
+leaves about 2 % on each side of the gain window.
+
+Preamplifier bandwidth lost in extraction
+-----------------------------------------
+
+Drawn with seven fingers a device, the pair's end dummies had to sit on the
+outputs, and extraction gave each output the whole drain area once more. The
+drawn wiring added about 7.5 fF an output, 3.6 fF of it between the interleaved
+drain and source columns and the tail. The preamp's own bench gave 1.54 to
+2.11 GHz extracted against 2.34 to 2.76 GHz on the schematic. Eight fingers put
+every dummy on the tail (1.86 GHz at ss_cold), and with the drawn StrongARM as the
+load the channel's preamp bench gave 1.68 GHz at ss_cold. The row is at least
+2 GHz, and the gain window holds gm times RL, so the current was doubled (600 uA at
+tt) with the pair doubled to 70.4 um and the loads halved to 8.1 um, which keeps
+gm per unit current and the load drop. The fixed wiring and latch loads then
+count for half as much. With L = 0.25 um for the tighter gain spread, the preamp
+bench gives 2.20 GHz at ss_cold and 2.31 GHz at ss_hot with both drawn cells
+extracted, and the supply current at tt rises from 0.50 to 0.83 mA.
+
+StrongARM decision time at a fixed input level
+----------------------------------------------
+
+The StrongARM's own bench first drove its inputs at VDDA - 0.35 V through the
+preamp's load resistance, and gave 221 ps at ss_cold extracted against 180 ps
+(198 ps on the schematic). The decision time depends strongly on that level
+(182 ps at VDDA - 0.30 V, 156 ps at VDDA - 0.25 V), and the preamp's real output
+there is 0.85 V, about VDDA - 0.23 V. The bench now drives the latch from the
+preamplifier itself, scaled for exactly 30 mV at the latch inputs, and gives
+122 ps at ss_hot and ss_cold extracted.
+
+Clock coupled unequally into the StrongARM outputs
+--------------------------------------------------
+
+An early drawing of the StrongARM ran the clock track nearer one output strap,
+coupling 0.74 fF into resetb and 0.30 fF into setb, and the two input signs
+differed by 10 ps in decision time. The clock track now runs midway between the
+straps, and the signs agree within 1 ps.
+
+SR latch implant and metal rules
+--------------------------------
+
+The first drawing of the SR latch failed the kit's pSD.b and M1.d rules. One p+
+implant now covers the whole PMOS row, and the gate pads were enlarged.
+
+Circuit fault lost when the StrongARM was drawn
+-----------------------------------------------
+
+The planted fault strongarm_diode_cross patches the StrongARM schematic. Once the
+cell was drawn, every bench simulated its extracted layout, so the patch no longer
+reached the delay bench and the fault would not have been caught there. It now
+stands in the StrongARM's own configuration, where LVS catches the schematic that
+no longer matches the drawing, and the channel's circuit fault is a slip in the
+undrawn injector (injector_short_sink_strips, caught by injected_positive_law).
 
 Latch clock duty at the low ring codes (open)
 ---------------------------------------------
@@ -192,7 +245,28 @@ ff_cold, and at the top code at ss_cold:
   top code back to 53 to 58 % and the low codes back to 42 to 45 % at ss_hot.
 
 A static skew moves every code alike, while the spread over the codes (42.4 to
-52.8 %) is wider than the 10 % window. Balanced stage drive at the low codes would
+52.8 %) is wider than the 10 % window.
+
+A probe of every node of the chain at codes 0 to 31 at tt showed more of the cause.
+The restore's feedback gate makes ac a low-impedance node, so the 75 fF coupling
+capacitor loads n4 heavily at the low codes (0.15 to 0.34 V of swing at code 0,
+against 0 to 0.49 V at n5), and n4's duty there is 53, 31 and 47 % at 35, 50 and
+65 % of its swing. Seven changes of the feedback gate were then run:
+
+* fed from ring_clk instead of sh, which closes a loop around the whole chain, the
+  duty became nearly equal at every code and followed the gate's pmos to nmos
+  strength (40 % with 0.3 um, 44 % with 0.45 um, about 50 % with 0.75 um at 4 um
+  length), but the loop of three inverters and the gate free-ran at 0.3 to 0.6 GHz
+  and dropped or replaced ring pulses, worst at the high codes, so ring_high failed
+  (1.17 GHz at tt);
+* with 8 um long gates the loop no longer free-ran, but the bias of ac had not
+  settled by the 10 ns at which the ring bench counts;
+* fed from sh as before through 0.15 um / 4 um gates, the duty fell to 36 to 46 %
+  at tt and the top code at ss_cold failed in every mismatch sample.
+
+A fast local bias for start-up, a slow duty loop with its own filter that senses
+the latch clock, and more gain at the top code would be needed together, with a
+run of the whole range at every corner. Balanced stage drive at the low codes would
 remove the cause, which means a change to the ring core and a new run of its range
 and top code. The rows stay open in signoff/pending.
 
@@ -207,7 +281,11 @@ above 0.5 V, and in others the latch clock rises only to 0.83 V, short of 80 % o
 VDDA. Three changes were run with the same samples: the latch tail back at 8 um
 (less load on the latch clock), a 16 um / 8 um ring driver in the clock mux, and a
 5 um / 2.5 um first buffer (less load on sh). None removed the failing samples; at
-most the worst divider count went from 6 to 4 miscounts. The restoring inverter
+most the worst divider count went from 6 to 4 miscounts. A fourth change
+AC-coupled ob to sh through 55 fF with its own long feedback gate, so that ob would
+sit at its own threshold. The nominal case then failed as well: ob's output
+average sat at 0.58 V against the next stage's threshold near 0.53 V, and the
+latch clock stayed above 0.48 V. The restoring inverter
 has too little swing at the top code for the threshold spread of the stages behind
 it. The rows ring_top_latch_clock and ring_top_divider stay open in
 signoff/pending.

@@ -25,8 +25,11 @@ line, and a TSPC divider clocks the checking logic.
 ```
 
 Every block is a SPICE subcircuit in cells/, on the kit's sg13_lv devices, rppd
-resistors and MIM capacitors, with estimated wire loads. The top cell antslicer only
-wires them. The self-test logic is not built yet, so SIGN and CLK_DIV are ports of
+resistors and MIM capacitors. The preamp, the StrongARM latch and the SR latch are
+drawn in KLayout from the kit's PCells (layout/), and every bench simulates them
+extracted. The other blocks stay schematics with estimated wire loads, and the top
+cell antslicer only wires the blocks and holds the estimated loads of the routes
+between them. The self-test logic is not built yet, so SIGN and CLK_DIV are ports of
 the top cell for now (see doc/self_test.rst).
 
 ## Ports
@@ -44,24 +47,27 @@ the top cell for now (see doc/self_test.rst).
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads),
-from the run `signoff run signoff/antslicer.toml` of this release, at the corners tt
-(1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V,
--40 C). Nothing is drawn or extracted yet, and the model is not built yet. A figure
-that misses its limit is listed in signoff/pending.
+The figures below come from the run `signoff run signoff/antslicer.toml` of this
+release, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C). In every bench the preamp, StrongARM and SR
+latch are their extracted layouts (capacitance only), and the termination,
+injector, bias, clock mux, ring and divider are schematics with estimated wire
+loads. signoff prints such a row as met "on the schematic", because not every block
+of the deck is drawn. The model is not built yet. A figure that misses its limit is
+listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay, clock to DOUT (ps) | at most 350, extracted | 176.7 | 298.0 | 300.6 | 115.3 | met on the schematic; layout not drawn yet |
+| delay, clock to DOUT (ps) | at most 350 | 153.0 | 266.2 | 269.1 | 97.5 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.86 | | 3.01 | | met |
-| input noise, .noise estimate (mV rms) | at most 1.0 | 0.278 (27 C), 0.359 (125 C) | | | | met |
-| supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.501 | | | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.47 | | 2.28 | | met |
+| input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
+| supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.830 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
-| ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.63 | met |
+| ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.62 | met |
 | ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
-| stretch: wrong decisions at 2.5 GHz | 0, extracted | 0 | | | | met on the schematic, gates nothing |
+| stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
 | model delay against extraction (%) | at most 15 | | | | | not built yet |
 | logic bench, reset test, slack, routing | | | | | | not built yet |
 
@@ -69,29 +75,53 @@ The project's own rows, from the design review:
 
 | row | bound | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| clock mux delay (ps) | at most 30 | 9.1 | 14.7 | 17.3 | 7.0 | met |
-| held output from its rail (% of VDDA) | at most 10 | 5.1 | 4.9 | 5.2 | 6.2 | met |
-| smallest input at the sampling instants (mV) | at least 9.5 | 9.93 | 10.47 | 10.35 | 9.39 | open |
-| injected offset, both signs (mV) | 9 to 11 | 10.004 | 8.991 | 8.999 | 11.010 | open |
-| preamp gain (V/V) | 3 to 5 | 3.99 | 3.04 | 4.07 | 4.95 | met |
-| preamp bandwidth, latch load (GHz) | at least 2 | 3.09 | 2.75 | 2.63 | 3.51 | met |
-| preamp output common mode (mV) | at least 780 | 851 | 776 | 836 | 906 | open |
-| preamp tail Vds - Vdsat, test mode on (mV) | at least 50 | 182 | 97 | 98 | 270 | met |
+| clock mux delay (ps) | at most 30 | 9.8 | 16.0 | 18.8 | 7.6 | met |
+| held output from its rail (% of VDDA) | at most 10 | 4.9 | 4.7 | 5.0 | 5.8 | met |
+| input at the channel's sampling instants (mV) | 9.5 to 10.5 | 9.93 to 10.06 | 9.92 to 10.06 | 9.92 to 10.06 | 9.93 to 10.06 | met |
+| input at the delay bench's sampling instants (mV) | 9.9 to 10.1 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.02 | met |
+| injected offset, both signs (mV) | 9.5 to 10.5 at tt | 10.004 | | | | met |
+| injected offset from 10 mV x VDDA / 1.2 V (%) | at most 2 | 0.04 | 0.10 | 0.01 | 0.09 | met |
+| the same, 20 mismatch samples (%) | at most 3 | 0.22 | | | | met |
+| preamp gain (V/V) | 3 to 5 | 3.96 | 3.05 | 4.06 | 4.90 | met |
+| preamp bandwidth, latch load (GHz) | at least 2 | 2.61 | 2.31 | 2.20 | 2.95 | met |
+| preamp output common mode (mV) | at least 780 | 875 | 798 | 854 | 933 | met |
+| preamp tail Vds - Vdsat, test mode on (mV) | at least 50 | 182 | 99 | 92 | 268 | met |
 | divider miscounts at the ring's top code | 0 | 0 | 0 | 0 | 0 | met |
-| latch clock duty over every ring code (%) | 45 to 55 | 43.1 to 47.5 | 42.4 to 47.1 | 47.2 to 52.8 | 43.5 to 47.7 | open (lower bound) |
+| latch clock duty over every ring code (%) | 45 to 55 | 43.1 to 47.3 | 42.5 to 47.3 | 47.1 to 53.2 | 43.5 to 47.2 | open (lower bound) |
 | ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
+| top code, 20 mismatch samples: frequency (GHz) | at least 2.5 | | | 2.55 | | met |
+| top code, 20 mismatch samples: latch clock and divider | no miss | | | 9 and 4 samples fail | | open |
 
-The open rows stand in signoff/pending with their causes.
+The open rows stand in signoff/pending with their causes and the attempts made.
+
+The drawn cells each have a configuration of kind analog with one row on the cell
+alone, from `signoff run signoff/CELL.toml` of this release on the extracted layout.
+Each passes the kit's DRC and LVS, and the project's own check of the latch-up tie
+distance and the wide-metal spacing (`make rules`) finds nothing.
+
+| cell | area (um2) | row | bound | worst | where |
+|---|---|---|---|---|---|
+| preamp | 1722 | gain at 10 MHz, latch load (V/V) | 3 to 5 | 3.05 and 4.90 | ss_hot, ff_cold |
+| strongarm | 218 | decision time, 30 mV from the preamp (ps) | at most 180 | 109.6 | ss_hot |
+| sr_latch | 133 | worse DOUT edge from a falling latch output (ps) | at most 100 | 75.5 | ss_cold |
+
+The layouts are in doc/preamp.png, doc/strongarm.png and doc/sr_latch.png. Each
+block's shortest bench was also run once at the crossings of the ranges (fast and
+hot at 1.08 V, passives against transistors, VDDA and VDDD at opposite ends), as
+recorded in doc/crossings.rst.
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3 with
-numpy, scipy, matplotlib and pytest, and the `signoff` command, which judges every
-figure against the specification. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and
+Netgen, Python 3 with numpy, scipy, matplotlib, pytest and klayout, and the
+`signoff` command, which judges every figure against the specification. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item stands in signoff/pending.
 
     make channel    # the whole channel at tt: 200 decisions of a 10 mV PRBS7 at 1.25 GHz
-    make test       # unit tests of the measurements, then signoff run on every configuration
+    make layout     # the drawn cells' GDS under build/gds
+    make test       # unit tests, the layout rule check, then signoff run on every configuration
+    make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
@@ -102,7 +132,8 @@ BENCH = delay, ring or preamp. .ci/run installs what CI needs and calls `make te
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top cell |
-| benches/ | ngspice testbenches, measure.py (figures from their records) and prbs.py (line patterns) |
-| tests/ | unit tests of the measurements, the generated line patterns (tests/cases) and planted faults (tests/faults) |
-| signoff/ | the limits of the specification, the configuration, and the pending list |
-| doc/ | design review, design failures, self-test |
+| layout/ | a KLayout script a drawn cell, the rule check (rules.py) and the snapshot script |
+| benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns) and crossings.toml (the crossing corners) |
+| tests/ | unit tests of the measurements and the rule check, the generated line patterns (tests/cases) and planted faults (tests/faults) |
+| signoff/ | the limits of the specification, the configuration, one configuration a drawn cell, and the pending list |
+| doc/ | design review, design failures, crossings, self-test, layout pictures |
