@@ -293,7 +293,7 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--start", type=float, default=2e-9)
     parser.add_argument("--edges", type=int, default=2, help="least DOUT edges in a delay record")
-    parser.add_argument("--cycles", type=int, default=8, help="least divided cycles in a divider record")
+    parser.add_argument("--cycles", type=int, default=8, help="least CLK_DIV cycles of a divider record, or RING_CLK cycles of a ring_top record")
     args = parser.parse_args(argv)
     try:
         if args.kind == "channel":

@@ -41,9 +41,9 @@ save v(clk) v(setb) v(resetb) v(vdda) v(outp) v(outn)
 
 ac lin 1 50meg 50meg
 let latch_input = mag(v(outp) - v(outn))
-let half = 0.015 / latch_input
-let other = -half
-set plus = "$&half"
+let side = 0.015 / latch_input
+let other = -side
+set plus = "$&side"
 set minus = "$&other"
 alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
