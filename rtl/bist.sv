@@ -1,0 +1,163 @@
+`timescale 1ns / 1ps
+
+// Self-test logic of the slicer, clocked by CLK_DIV (the ring clock divided by four).
+// ARM, SIGN and the first sample of DOUT are the kit's sg13g2_dfrbp_1, so that the
+// test-mode run can simulate them as transistors around bist_core in Icarus.
+module bist (
+    input  logic clk_div,
+    input  logic bist_rst_n,
+    input  logic dout,
+    output logic arm,
+    output logic sign,
+    output logic bist_done,
+    output logic bist_pass,
+    output logic ring_mon
+);
+
+    logic dout_q;
+    logic arm_d;
+    logic sign_d;
+
+    // boundary flip-flops
+    (* keep *) sg13g2_dfrbp_1 arm_flop (
+        .Q(arm), .Q_N(), .CLK(clk_div), .D(arm_d), .RESET_B(bist_rst_n)
+    );
+
+    (* keep *) sg13g2_dfrbp_1 sign_flop (
+        .Q(sign), .Q_N(), .CLK(clk_div), .D(sign_d), .RESET_B(bist_rst_n)
+    );
+
+    (* keep *) sg13g2_dfrbp_1 dout_flop (
+        .Q(dout_q), .Q_N(), .CLK(clk_div), .D(dout), .RESET_B(bist_rst_n)
+    );
+
+    bist_core core (
+        .clk_div  (clk_div),
+        .rst_n    (bist_rst_n),
+        .dout_q   (dout_q),
+        .arm_d    (arm_d),
+        .sign_d   (sign_d),
+        .bist_done(bist_done),
+        .bist_pass(bist_pass),
+        .ring_mon (ring_mon)
+    );
+
+endmodule
+
+module bist_core (
+    input  logic clk_div,
+    input  logic rst_n,
+    input  logic dout_q,
+    output logic arm_d,
+    output logic sign_d,
+    output logic bist_done,
+    output logic bist_pass,
+    output logic ring_mon
+);
+
+    localparam int CHECKS = 32;
+
+    // phase of a check: the cycle after edge E0 is phase 0
+    localparam logic [2:0] PHASE_E0 = 3'd0;
+    localparam logic [2:0] PHASE_E1 = 3'd1;
+    localparam logic [2:0] PHASE_E2 = 3'd2;
+    localparam logic [2:0] PHASE_E3 = 3'd3;
+    localparam logic [2:0] PHASE_E4 = 3'd4;
+
+    logic [1:0] reset_sync;
+    logic       run_n;
+    logic [2:0] phase;
+    logic [6:0] prbs;
+    logic       prbs_next;
+    logic       dout_r;
+    logic [5:0] compares;
+    logic       wrong;
+    logic [5:0] monitor;
+
+    // reset synchroniser
+    // The boundary flip-flops leave reset on BIST_RST_N itself. The core leaves it two
+    // edges later and holds arm_d and sign_d low until then, so a release close to a
+    // clock edge cannot change ARM or SIGN.
+    always_ff @(posedge clk_div or negedge rst_n)
+        if (!rst_n) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign run_n = reset_sync[1];
+
+    // check phase
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n)                 phase <= PHASE_E3;
+        else if (phase == PHASE_E4) phase <= PHASE_E0;
+        else                        phase <= phase + 3'd1;
+
+    // sign sequence, PRBS7 (x^7 + x^6 + 1)
+    // prbs[0] is the sign of the current check and prbs[1] that of the check before.
+    // The seed has bit 0 low, so SIGN is low in reset.
+    assign prbs_next = prbs[6] ^ prbs[5];
+
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n)                 prbs <= 7'h7e;
+        else if (phase == PHASE_E0) prbs <= {prbs[5:0], prbs_next};
+
+    // boundary flip-flop inputs
+    // ARM is high from E0 to E3 and SIGN changes at E1.
+    assign arm_d  = (phase == PHASE_E4) || (phase == PHASE_E0) || (phase == PHASE_E1);
+    assign sign_d = (phase == PHASE_E0) ? prbs_next : prbs[0];
+
+    // second sampling stage
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n) dout_r <= 1'b0;
+        else        dout_r <= dout_q;
+
+    // compare and flags
+    // In phase 1, dout_r holds DOUT sampled at E0, the decision of the check before.
+    // The first phase 1 after reset has no decision behind it and is skipped.
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n) begin
+            compares  <= '0;
+            wrong     <= 1'b0;
+            bist_done <= 1'b0;
+            bist_pass <= 1'b0;
+        end else if (phase == PHASE_E1 && !bist_done) begin
+            compares <= compares + 6'd1;
+            if (compares != 0 && dout_r != prbs[1])
+                wrong <= 1'b1;
+            if (compares == CHECKS) begin
+                bist_done <= 1'b1;
+                bist_pass <= !wrong && dout_r == prbs[1];
+            end
+        end
+
+    // ring monitor, CLK_DIV / 64
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n) monitor <= '0;
+        else        monitor <= monitor + 6'd1;
+
+    assign ring_mon = monitor[5];
+
+endmodule
+
+// Cosimulation wrapper for d_cosim, with one input and one output vector because
+// the port order of the generated model is not that of the source.
+//   in[0]  clk_div     out[0]  arm_d
+//   in[1]  rst_n       out[1]  sign_d
+//   in[2]  dout_q      out[2]  bist_done
+//                      out[3]  bist_pass
+//                      out[4]  ring_mon
+module bist_cosim (
+    input  logic [2:0] in,
+    output logic [4:0] out
+);
+
+    bist_core core (
+        .clk_div  (in[0]),
+        .rst_n    (in[1]),
+        .dout_q   (in[2]),
+        .arm_d    (out[0]),
+        .sign_d   (out[1]),
+        .bist_done(out[2]),
+        .bist_pass(out[3]),
+        .ring_mon (out[4])
+    );
+
+endmodule
