@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules logic reset-test flow unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -46,6 +46,16 @@ build/gds/%.gds: layout/%.py
 # the kit's latch-up tie distance and wide-metal spacing, measured on every drawn cell
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# self-test logic in Icarus, and its OpenROAD flow at the slow and fast corners
+logic:
+	sh tests/logic/run.sh bist_tb failures
+
+reset-test:
+	sh tests/logic/run.sh reset_tb unknown_outputs
+
+flow:
+	sh flow/run.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
