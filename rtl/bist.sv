@@ -55,24 +55,24 @@ module bist_core (
     output logic ring_mon
 );
 
-    localparam int CHECKS = 32;
-
-    // phase of a check: the cycle after edge E0 is phase 0
-    localparam logic [2:0] PHASE_E0 = 3'd0;
-    localparam logic [2:0] PHASE_E1 = 3'd1;
-    localparam logic [2:0] PHASE_E2 = 3'd2;
-    localparam logic [2:0] PHASE_E3 = 3'd3;
-    localparam logic [2:0] PHASE_E4 = 3'd4;
+    // PRBS7 state after 33 steps from the seed, in the compare of the last checked decision
+    localparam logic [6:0] SEED       = 7'h7e;
+    localparam logic [6:0] LAST_STATE = 7'h48;
 
     logic [1:0] reset_sync;
     logic       run_n;
-    logic [2:0] phase;
+    logic [4:0] phase;
     logic [6:0] prbs;
     logic       prbs_next;
     logic       dout_r;
-    logic [5:0] compares;
+    logic       mismatch;
+    logic       last;
+    logic       primed;
+    logic       strobe;
     logic       wrong;
-    logic [5:0] monitor;
+    logic [2:0] monitor_low;
+    logic       monitor_carry;
+    logic [2:0] monitor_high;
 
     // reset synchroniser
     // The boundary flip-flops leave reset on BIST_RST_N itself. The core leaves it two
@@ -84,56 +84,72 @@ module bist_core (
 
     assign run_n = reset_sync[1];
 
-    // check phase
+    // check phase, one-hot: phase[k] is high in the cycle after edge Ek
     always_ff @(posedge clk_div or negedge run_n)
-        if (!run_n)                 phase <= PHASE_E3;
-        else if (phase == PHASE_E4) phase <= PHASE_E0;
-        else                        phase <= phase + 3'd1;
+        if (!run_n) phase <= 5'b01000;
+        else        phase <= {phase[3:0], phase[4]};
 
-    // sign sequence, PRBS7 (x^7 + x^6 + 1)
+    // sign sequence, PRBS7 (x^7 + x^6 + 1), one step at E1
     // prbs[0] is the sign of the current check and prbs[1] that of the check before.
     // The seed has bit 0 low, so SIGN is low in reset.
     assign prbs_next = prbs[6] ^ prbs[5];
 
     always_ff @(posedge clk_div or negedge run_n)
-        if (!run_n)                 prbs <= 7'h7e;
-        else if (phase == PHASE_E0) prbs <= {prbs[5:0], prbs_next};
+        if (!run_n)        prbs <= SEED;
+        else if (phase[0]) prbs <= {prbs[5:0], prbs_next};
 
-    // boundary flip-flop inputs
-    // ARM is high from E0 to E3 and SIGN changes at E1.
-    assign arm_d  = (phase == PHASE_E4) || (phase == PHASE_E0) || (phase == PHASE_E1);
-    assign sign_d = (phase == PHASE_E0) ? prbs_next : prbs[0];
+    // boundary flip-flop inputs: ARM high from E0 to E3, SIGN changes at E1
+    assign arm_d  = phase[4] | phase[0] | phase[1];
+    assign sign_d = phase[0] ? prbs_next : prbs[0];
 
     // second sampling stage
     always_ff @(posedge clk_div or negedge run_n)
         if (!run_n) dout_r <= 1'b0;
         else        dout_r <= dout_q;
 
-    // compare and flags
-    // In phase 1, dout_r holds DOUT sampled at E0, the decision of the check before.
-    // The first phase 1 after reset has no decision behind it and is skipped.
+    // compare
+    // Each step is registered, because the slow corner leaves room for about two gates
+    // between flip-flops. In phase 1, dout_r holds DOUT as sampled at E0, the decision of
+    // the check before, and mismatch takes it at E2. The strobe is high in phase 2 from
+    // the second check on, because the first check has no decision before it.
     always_ff @(posedge clk_div or negedge run_n)
         if (!run_n) begin
-            compares  <= '0;
+            mismatch <= 1'b0;
+            last     <= 1'b0;
+            primed   <= 1'b0;
+            strobe   <= 1'b0;
+        end else begin
+            mismatch <= dout_r ^ prbs[1];
+            last     <= prbs == LAST_STATE;
+            primed   <= primed | phase[2];
+            strobe   <= phase[1] & primed & !bist_done;
+        end
+
+    // flags, static from the last compare until reset
+    always_ff @(posedge clk_div or negedge run_n)
+        if (!run_n) begin
             wrong     <= 1'b0;
             bist_done <= 1'b0;
             bist_pass <= 1'b0;
-        end else if (phase == PHASE_E1 && !bist_done) begin
-            compares <= compares + 6'd1;
-            if (compares != 0 && dout_r != prbs[1])
-                wrong <= 1'b1;
-            if (compares == CHECKS) begin
-                bist_done <= 1'b1;
-                bist_pass <= !wrong && dout_r == prbs[1];
-            end
+        end else if (strobe) begin
+            wrong     <= wrong | mismatch;
+            bist_done <= last;
+            bist_pass <= last & !wrong & !mismatch;
         end
 
-    // ring monitor, CLK_DIV / 64
+    // ring monitor, CLK_DIV / 64, in two 3-bit halves with a registered carry
     always_ff @(posedge clk_div or negedge run_n)
-        if (!run_n) monitor <= '0;
-        else        monitor <= monitor + 6'd1;
+        if (!run_n) begin
+            monitor_low   <= '0;
+            monitor_carry <= 1'b0;
+            monitor_high  <= '0;
+        end else begin
+            monitor_low   <= monitor_low + 3'd1;
+            monitor_carry <= monitor_low == 3'd6;
+            if (monitor_carry) monitor_high <= monitor_high + 3'd1;
+        end
 
-    assign ring_mon = monitor[5];
+    assign ring_mon = monitor_high[2];
 
 endmodule
 

@@ -4,7 +4,7 @@ module bist_tb;
 
     localparam real RING_PERIOD = 0.3;
     localparam real LINE_SETTLE = 0.85;
-    localparam real DOUT_DELAY  = 1.5;
+    localparam real DOUT_DELAY  = 0.4;
     localparam int  CHECKS      = 32;
     localparam int  TIMEOUT     = 60 * 5;
 
