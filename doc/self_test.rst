@@ -9,10 +9,10 @@ ring-oscillator clock stepped in frequency, and a divided clock watched by a slo
 counter.
 
 In this release the ring oscillator, the TSPC divider, the clock mux and the offset
-injector are built as transistors. The SystemVerilog logic and its synthesis flow
-are not built yet, so the top cell brings SIGN and CLK_DIV out as ports where the
-logic will connect, and BIST_RST_N, BIST_DONE, BIST_PASS and RING_MON are added with
-it.
+injector are built as transistors. The SystemVerilog logic is written, tested in
+Icarus and placed and routed with the kit's standard cells, but it is not yet part
+of the top cell, which still brings SIGN and CLK_DIV out as ports where the logic
+will connect.
 
 Operation
 ---------
@@ -42,3 +42,261 @@ The open stub beyond the package must be at most 2 cm, so that reflections settl
 within 0.3 ns. A matched far end halves the injected offset. BIST_RST_N must be
 released at least 10 us after TEST_EN rises, so that the line common mode has
 settled. The BIST range is the ring's codes up to 3.3 GHz (RING_MON up to 13 MHz).
+
+Logic
+-----
+
+The logic is the SystemVerilog module bist, clocked by CLK_DIV (the ring clock
+divided by four) and synthesised with the kit's standard cells. The three
+flip-flops at its boundary, which drive ARM and SIGN and take the first sample of
+DOUT, are instances of the kit's sg13g2_dfrbp_1. Every other register is in the
+module bist_core, so that the test-mode run can simulate the boundary flip-flops as
+transistors and bist_core in Icarus.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk_div
+     - input
+     - CLK_DIV, the clock of every register
+   * - bist_rst_n
+     - input
+     - BIST_RST_N, asynchronous reset, active low
+   * - dout
+     - input
+     - DOUT of the SR latch, sampled by the boundary flip-flop
+   * - arm
+     - output
+     - ARM to the burst gate, from a boundary flip-flop
+   * - sign
+     - output
+     - SIGN to the injector, from a boundary flip-flop
+   * - bist_done
+     - output
+     - BIST_DONE, high once 32 decisions are checked, until reset
+   * - bist_pass
+     - output
+     - BIST_PASS, high with BIST_DONE if no checked decision was wrong
+   * - ring_mon
+     - output
+     - RING_MON, CLK_DIV divided by 64 (RING_CLK divided by 256), a square wave
+
+Check sequence
+~~~~~~~~~~~~~~
+
+A check takes five CLK_DIV cycles, from edge E0 to the E0 of the next check. A
+one-hot phase register steps through them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Action
+   * - E0
+     - ARM rises. DOUT, the decision of the check before, is sampled by the
+       boundary flip-flop.
+   * - E1
+     - SIGN takes the next bit of the PRBS7. The sample of E0 moves into the second
+       flip-flop in bist_core.
+   * - E2
+     - The line settles for the whole cycle. The sample is compared with the sign
+       of the check before, and the result is registered.
+   * - E3
+     - ARM falls, and the burst gate passes one reset and one evaluation phase.
+       The result of the compare enters the flags.
+   * - E4
+     - No action. DOUT settles before the next E0.
+
+SIGN therefore changes only while ARM is high, and never in the cycle in which ARM
+rises. The sign sequence is the PRBS7 of x^7 + x^6 + 1 from the seed 0x7E, one step
+a check at E1, with SIGN as the newest bit.
+
+No fill check is needed. The decision of the first check after reset is sampled at
+the second check's E0 and compared during it, so every compare trails its check by
+one. The 32nd decision is compared during the 33rd check, which raises BIST_DONE
+at its E3, with BIST_PASS high only if none of the 32 was wrong. Both flags then
+stay as they are until reset, while ARM, SIGN and RING_MON keep running.
+
+Reset
+~~~~~
+
+While BIST_RST_N is low, every register is cleared asynchronously. ARM, SIGN,
+BIST_DONE, BIST_PASS and RING_MON are then low. ARM low makes the burst gate hold
+the latch clock low, as it does between checks.
+
+The release reaches bist_core through a two-stage synchroniser. The boundary
+flip-flops leave reset at once, but their D inputs stay low until the core runs,
+so a release close to a clock edge cannot move ARM or SIGN. The first ARM rise is
+on the fourth CLK_DIV edge after the release, and BIST_DONE rises on the 167th
+(200 ns at 1.2 ns).
+
+Registers
+~~~~~~~~~
+
+Each step of the compare is registered, because at the slow corner a 1.2 ns cycle
+leaves room for about two gates between flip-flops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Function
+   * - reset_sync
+     - 2
+     - synchroniser of the release of BIST_RST_N
+   * - phase
+     - 5
+     - one-hot check phase, bit k high in the cycle after Ek
+   * - prbs
+     - 7
+     - sign sequence, bit 0 the current sign and bit 1 the sign of the check before
+   * - dout_r
+     - 1
+     - second sampling stage of DOUT
+   * - mismatch
+     - 1
+     - dout_r against the sign of the check before, taken at E2
+   * - last
+     - 1
+     - the PRBS7 has made 33 steps, so the compare in this check is the last
+   * - primed, strobe
+     - 1, 1
+     - compare strobe in phase 2, from the second check on
+   * - wrong
+     - 1
+     - a checked decision was wrong
+   * - bist_done, bist_pass
+     - 1, 1
+     - the flags
+   * - monitor
+     - 3, 1, 3
+     - RING_MON counter, in two halves with a registered carry
+
+Cosimulation wrapper
+~~~~~~~~~~~~~~~~~~~~
+
+The module bist_cosim holds bist_core alone for ngspice's d_cosim, with one input
+and one output vector, because the generated model does not keep the port order of
+the source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Input
+     - Output
+   * - 0
+     - clk_div
+     - arm_d, the D input of the ARM flip-flop
+   * - 1
+     - rst_n
+     - sign_d, the D input of the SIGN flip-flop
+   * - 2
+     - dout_q, the output of the DOUT flip-flop
+     - bist_done
+   * - 3
+     -
+     - bist_pass
+   * - 4
+     -
+     - ring_mon
+
+The Icarus model has no delays, so arm_d and sign_d change at the CLK_DIV edge
+itself. The bridges into the transistor flip-flops must delay them by more than
+the flip-flops' hold time.
+
+Logic bench
+~~~~~~~~~~~
+
+The logic bench (``make logic``) runs bist in Icarus with the kit's Verilog models
+of the boundary flip-flops. Around it, a behavioural model stands for the ring, the
+divider, the burst gate and the slicer. The ring runs at 3.33 GHz, so CLK_DIV has
+a period of 1.2 ns. The burst gate retimes ARM on two falling ring edges, holds the
+latch clock high while ARM is high, and passes one reset and one evaluation phase
+on its fall. The line follows SIGN after 0.85 ns, and DOUT follows each evaluation
+after 0.4 ns, so the decision held at the rise of ARM has reached DOUT by E1 and a
+sample taken later than E0 would read it. bist_cosim runs beside bist with
+behavioural boundary flip-flops, and its outputs must equal those of bist in every
+cycle.
+
+In every case the bench asserts the order of ARM and SIGN (ARM high for three
+cycles and low for two, SIGN changing only on the edge after ARM rises), exactly 32
+ARM falls from the release of reset to BIST_DONE, one evaluation for each ARM fall,
+flags that hold for five more checks, and the match of bist_cosim. It also checks
+the outputs in reset and, in the first case, that RING_MON changes every 32 cycles
+of CLK_DIV. It prints the number of failed expectations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Expected
+     - Result
+   * - good slicer
+     - BIST_PASS high
+     - met
+   * - wrong decision at the first checked evaluation
+     - BIST_PASS low
+     - met
+   * - wrong decision at the last checked evaluation
+     - BIST_PASS low
+     - met
+   * - wrong decision at the eighteenth checked evaluation
+     - BIST_PASS low
+     - met
+   * - DOUT stuck low
+     - BIST_PASS low
+     - met
+   * - DOUT stuck high
+     - BIST_PASS low
+     - met
+   * - old decision kept whenever the sign changes
+     - BIST_PASS low
+     - met
+   * - reset after 15 checks of a run with a wrong decision, then a good run
+     - BIST_PASS high, and the same signs as the first case
+     - met
+
+The bench printed ``failures = 0``. With the planted fault of the fault list (the
+compare against the sign of the check before the decided one) it printed
+``failures = 3``. The good slicer and the run after the reset then read as failing,
+and the slicer that keeps its old decision reads as passing.
+
+The reset test (``make reset-test``) starts bist without reset, asserts BIST_RST_N
+while DOUT is unknown, releases it between clock edges, runs 300 cycles, and asserts
+it again. It counts the outputs of bist that are unknown or floating at any sample
+after the first assertion, and printed ``unknown_outputs = 0``.
+
+Timing
+~~~~~~
+
+The flow (``make flow``) runs the stock OpenROAD flow scripts of the ihp-sg13g2
+platform on bist at a CLK_DIV period of 1.2 ns, with the slow and fast libraries
+repaired together. The constraints put a 5 % derate on every delay, early and
+late, 0.05 ns of clock uncertainty, and input and output delays of 20 % of the
+period. BIST_RST_N is a false path, because the core synchronises its release.
+After routing, each corner is timed in its own OpenROAD session, with only its
+library loaded and the parasitics extracted by the flow.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Library
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - slow
+     - slow_1p08V_125C
+     - 0.044
+     - 0.241
+   * - fast
+     - fast_1p32V_m40C
+     - 0.548
+     - 0.073
+
+Detailed routing ended with no violation. The flow took 49 to 52 s of wall time on
+two cores.

@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// Self-test logic of the slicer, clocked by CLK_DIV (the ring clock divided by four).
-// ARM, SIGN and the first sample of DOUT are the kit's sg13g2_dfrbp_1, so that the
-// test-mode run can simulate them as transistors around bist_core in Icarus.
 module bist (
     input  logic clk_div,
     input  logic bist_rst_n,
@@ -19,6 +16,8 @@ module bist (
     logic sign_d;
 
     // boundary flip-flops
+    // These are the kit's cells, kept out of bist_core, so that the test-mode run can
+    // simulate them as transistors while bist_core runs in Icarus.
     (* keep *) sg13g2_dfrbp_1 arm_flop (
         .Q(arm), .Q_N(), .CLK(clk_div), .D(arm_d), .RESET_B(bist_rst_n)
     );
@@ -55,7 +54,7 @@ module bist_core (
     output logic ring_mon
 );
 
-    // PRBS7 state after 33 steps from the seed, in the compare of the last checked decision
+    // The PRBS7 reaches LAST_STATE after 33 steps, in the check that compares the 32nd decision.
     localparam logic [6:0] SEED       = 7'h7e;
     localparam logic [6:0] LAST_STATE = 7'h48;
 
