@@ -47,8 +47,9 @@ module bist_tb;
         if (!rst_n) {arm_cosim, sign_cosim, dout_cosim} <= 3'b000;
         else        {arm_cosim, sign_cosim, dout_cosim} <= {cosim_out[0], cosim_out[1], dout};
 
-    // burst gate: ARM retimed on two ring falling edges, one reset and one evaluation phase
-    // on its fall
+    // burst gate
+    // ARM is retimed on two falling ring edges. Its fall passes one reset and one
+    // evaluation phase, and the latch clock then stays low.
     logic [1:0] arm_retimed = 2'b00;
     logic       latch_clk = 1'b0;
     logic       burst_pending = 1'b0;
@@ -68,7 +69,7 @@ module bist_tb;
             decide(1'b1);
         end
 
-    // slicer: DOUT follows the sign of the settled offset, or one of the faults
+    // slicer and its faults
     fault_t fault = GOOD;
     int     wrong_at = -1;
     int     evaluations = 0;

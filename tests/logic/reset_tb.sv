@@ -35,7 +35,7 @@ module reset_tb;
 
     // DOUT is unknown until the logic leaves reset, then alternates every few cycles
     initial begin
-        // power-up with no reset: flip-flops unknown
+        // power-up with no reset
         repeat (3) @(posedge clk_div);
         #0.3 rst_n = 1'b0;
 
