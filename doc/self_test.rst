@@ -298,5 +298,5 @@ library loaded and the parasitics extracted by the flow.
      - 0.548
      - 0.073
 
-Detailed routing ended with no violation. The flow took 49 to 52 s of wall time on
+Detailed routing ended with no violation. The flow took 49 to 53 s of wall time on
 two cores.
