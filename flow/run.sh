@@ -18,8 +18,9 @@ rm -rf "$work"
 mkdir -p "$work"
 start=$(date +%s)
 
-if ! timeout 900 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" \
-    WORK_HOME="$work" NUM_CORES=2 > "$work/flow.log" 2>&1; then
+# run from the work folder, because the flow writes some scratch files where it runs
+if ! (cd "$work" && timeout 900 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2) > "$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   echo "flow: the OpenROAD flow failed, see build/flow/flow.log" >&2
   exit 1
