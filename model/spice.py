@@ -1,0 +1,96 @@
+"""ngspice decks of the model's block benches, run at the signoff corner."""
+
+import math
+import os
+from pathlib import Path
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = Path(__file__).resolve().parent / "decks"
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+PLACEHOLDER = re.compile(r"<[a-z_]+>")
+
+# ngspice reports these and still exits with zero
+FAILURES = re.compile(r"^\s*(error|.*\berror\b:|.*timestep too small|.*simulation\(s\) aborted|"
+                      r".*no such vector|.*singular matrix|.*meas.*failed)", re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def figures(text, names):
+    """The "name = number" lines of a log for the names wanted; all must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise SimulationError(f"garbled figure: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"figure is not a number: {line.strip()!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError(f"no figure printed for {', '.join(missing)}")
+    return found
+
+
+def failures(text):
+    return [line.strip() for line in text.splitlines() if FAILURES.match(line)]
+
+
+def write_deck(template, folder, values):
+    text = (DECKS / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"<{key}>", str(value))
+    left = PLACEHOLDER.findall(text)
+    if left:
+        raise SimulationError(f"{template}: no value for {', '.join(sorted(set(left)))}")
+    path = Path(folder) / template
+    path.write_text(text)
+    return path
+
+
+def run(deck, names, timeout=600):
+    """Run one deck in its folder with ngspice -b, and return the figures it printed."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
+                                text=True, timeout=timeout, env=os.environ)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SimulationError(f"{deck.name}: ngspice did not run: {error}") from error
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck.name}: ngspice exited with {result.returncode}, see {log}")
+    bad = failures(output)
+    if bad:
+        raise SimulationError(f"{deck.name}: {bad[0]} (see {log})")
+    return figures(output, names)
+
+
+def load(path, columns, least_rows=10):
+    """A wrdata record: a time column before every vector; one time and the values are kept."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < least_rows:
+        raise SimulationError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
+                              f"expected {2 * len(columns)} columns for {columns}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds values that are not numbers")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
