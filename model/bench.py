@@ -30,7 +30,6 @@ class Corner:
             self.folder = Path(environment["SIGNOFF_DIR"])
             self.header = Path(environment["SIGNOFF_HEADER"])
             self.netlist = Path(environment["SIGNOFF_NETLIST"])
-            self.name = environment.get("SIGNOFF_CORNER", "")
         except KeyError as error:
             raise SimulationError(f"{error.args[0]} is not set; run the bench through signoff") from None
         for path in (self.header, self.netlist):
@@ -75,7 +74,7 @@ def latch(corner):
     deck = corner.deck("latch.sp", pattern=pattern.source(), clock_delay=f"{pattern.clock_delay:.5e}",
                        stop=f"{pattern.stop:.5e}", record=record)
     spice.run(deck, ["latch_scale"])
-    columns = ["clk", "latch_clk", "setb", "resetb", "dout", "dout_b", "vdda", "outp", "outn"]
+    columns = ["clk", "latch_clk", "dout", "vdda", "outp", "outn"]
     time, waves = spice.load(corner.folder / record, columns)
     rows = records.decisions(time, waves, pattern)
 
@@ -107,7 +106,7 @@ def channel(corner):
     deck = corner.deck("channel.sp", pattern=pattern.source(), clock_delay=f"{pattern.clock_delay:.5e}",
                        stop=f"{pattern.stop:.5e}", record=record)
     spice.run(deck, ["pins_scale"])
-    columns = ["clk", "latch_clk", "setb", "resetb", "dout", "dout_b", "vdda", "inp", "inn", "outp", "outn"]
+    columns = ["clk", "latch_clk", "dout", "vdda", "inp", "inn", "outp", "outn"]
     time, waves = spice.load(corner.folder / record, columns)
     return channel_delays(time, waves, pattern)
 
@@ -156,15 +155,16 @@ def parameters(corner):
     quiet = noise(corner)
     regeneration = latch(corner)
     sr_delay = sr_latch(corner)
-    tau, to_dout, memory = slicer.fit_regeneration(regeneration["inputs"], regeneration["decision"],
-                                                   regeneration["swing"])
+    tau, to_dout, memory, linear_range = slicer.fit_regeneration(
+        regeneration["inputs"], regeneration["decision"], regeneration["swing"])
     sigma, latch_sigma = offset_sigma(amplifier["gain"])
     model = slicer.Slicer(gain=amplifier["gain"], bandwidth=amplifier["bw_ghz"] * 1e9, tau=tau,
                           latch_delay=to_dout - sr_delay, swing=regeneration["swing"],
                           mux_delay=regeneration["mux"], sr_delay=sr_delay, memory=memory,
+                          linear_range=linear_range,
                           noise=quiet["noise_mv"] * 1e-3, offset_sigma=sigma)
 
-    fitted = to_dout + tau * np.log(regeneration["swing"] / (regeneration["inputs"] - memory))
+    fitted = model.latch_time(regeneration["inputs"]) + sr_delay
     figures = {
         "gain": model.gain,
         "bw_ghz": model.bandwidth / 1e9,
@@ -172,6 +172,7 @@ def parameters(corner):
         "tau_ps": tau * 1e12,
         "latch_fixed_ps": model.latch_delay * 1e12,
         "memory_mv": memory * 1e3,
+        "linear_range_mv": linear_range * 1e3,
         "mux_ps": model.mux_delay * 1e12,
         "sr_ps": model.sr_delay * 1e12,
         "latch_fit_pct": 100 * float(np.max(np.abs(fitted - regeneration["decision"]) / regeneration["decision"])),

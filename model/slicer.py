@@ -23,11 +23,12 @@ class Slicer:
     gain: float              # preamp, V/V
     bandwidth: float         # preamp -3 dB, Hz
     tau: float               # latch regeneration time constant, s
-    latch_delay: float       # latch fixed delay t_latch0 at the swing below, s
+    latch_delay: float       # t_latch0, the latch time at an imbalance of one swing, s
     swing: float             # latch output swing to the SR latch threshold, V
     mux_delay: float         # CLK pin to latch clock, s
     sr_delay: float          # latch output to DOUT, s
     memory: float = 0.0      # latch input taken back by the last opposite decision, V
+    linear_range: float = math.inf  # latch input at which its input pair limits, V
     noise: float = 0.0       # input-referred, V rms
     offset_sigma: float = 0.0  # input-referred, V
 
@@ -36,9 +37,12 @@ class Slicer:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ModelError(f"{name} must be a positive number, not {value}")
-        if not math.isfinite(self.memory):
-            raise ModelError(f"memory must be a number, not {self.memory}")
-        for name in ("latch_delay", "mux_delay", "sr_delay", "noise", "offset_sigma"):
+        for name in ("memory", "latch_delay"):
+            if not math.isfinite(getattr(self, name)):
+                raise ModelError(f"{name} must be a number, not {getattr(self, name)}")
+        if not self.linear_range > 0:
+            raise ModelError(f"linear_range must be positive, not {self.linear_range}")
+        for name in ("mux_delay", "sr_delay", "noise", "offset_sigma"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} must be a number at least zero, not {value}")
@@ -47,15 +51,22 @@ class Slicer:
     def pole(self):
         return 1.0 / (2 * math.pi * self.bandwidth)
 
+    def imbalance(self, latch_input):
+        """Vs tanh(V / Vs) - memory: what the latch regenerates from."""
+        latch_input = np.asarray(latch_input, dtype=float)
+        if math.isinf(self.linear_range):
+            return latch_input - self.memory
+        return self.linear_range * np.tanh(latch_input / self.linear_range) - self.memory
+
     def latch_time(self, latch_input):
-        """t_latch0 + tau ln(dV / (V - memory)), from the latch clock to the SR latch input."""
+        """t_latch0 + tau ln(dV / (Vs tanh(V / Vs) - memory)), latch clock to the SR latch input."""
         latch_input = np.asarray(latch_input, dtype=float)
         if np.any(~np.isfinite(latch_input)) or np.any(latch_input <= 0):
             raise ModelError("the latch input difference must be positive; pass its magnitude")
-        overdrive = latch_input - self.memory
-        if np.any(overdrive <= 0):
+        imbalance = self.imbalance(latch_input)
+        if np.any(imbalance <= 0):
             raise ModelError("the latch input does not overcome the latch's memory of its last decision")
-        return self.latch_delay + self.tau * np.log(self.swing / overdrive)
+        return self.latch_delay + self.tau * np.log(self.swing / imbalance)
 
     def effective_input(self, difference, period, edge, pattern="alternating"):
         """Vin_eff: the preamp output at the latch clock edge, referred to its input."""
@@ -80,17 +91,23 @@ class Slicer:
         return self.latch_delay + self.sr_delay
 
     def required_overdrive(self, rate):
-        """V_req(f) = (dV / A) exp(-(1 / (2 f) - t_fixed) / tau) + memory / A, at the preamp input.
+        """V_req(f) at the preamp input: the difference whose latch time is half a period.
 
-        DOUT must have moved before the latch clock falls half a period after it rose,
-        because the reset then takes the decision away. The clock mux delays both
-        clock edges alike, so it is not part of t_fixed.
+        Without the memory and the input pair's limit this is
+        (dV / A) exp(-(1 / (2 f) - t_fixed) / tau). DOUT must have moved before the
+        latch clock falls, because the reset then takes the decision away. The clock
+        mux delays both clock edges alike, so it is not part of t_fixed.
         """
         rate = np.asarray(rate, dtype=float)
         if np.any(rate <= 0):
             raise ModelError("a clock rate must be positive")
-        regenerated = self.swing * np.exp(-(0.5 / rate - self.fixed_delay) / self.tau)
-        return (regenerated + self.memory) / self.gain
+        imbalance = self.swing * np.exp(-(0.5 / rate - self.fixed_delay) / self.tau) + self.memory
+        if math.isinf(self.linear_range):
+            return imbalance / self.gain
+        ratio = imbalance / self.linear_range
+        with np.errstate(divide="ignore", invalid="ignore"):
+            latch_input = np.where(ratio < 1, self.linear_range * np.arctanh(np.minimum(ratio, 1)), np.inf)
+        return latch_input / self.gain
 
     def overdrive(self, rate, difference, offset=0.0, edge=100e-12):
         """Input difference left over V_req(f), for the worst bit and the worse sign.
@@ -111,10 +128,11 @@ class Slicer:
             return 0.0 if overdrive > 0 else 1.0
         return float(stats.norm.sf(overdrive / self.noise))
 
-    def fastest_clock(self, difference, offset=0.0, target=ERROR_TARGET, low=0.1e9, high=4e9):
+    def fastest_clock(self, difference, offset=0.0, target=ERROR_TARGET, low=0.1e9, high=5e9):
         """Highest clock rate whose error probability stays below target; zero if none.
 
-        The search stops at 4 GHz, where a 100 ps data edge still fits in a period.
+        The search stops at 5 GHz, where a 100 ps data edge still takes only half a
+        bit, so a result of exactly `high` means at least that rate.
         """
         needed = float(stats.norm.isf(target)) * self.noise
 
@@ -172,35 +190,58 @@ def first_order_response(times, values, pole, at, start):
     return output
 
 
-def fit_regeneration(latch_input, decision_time, swing, memory=True):
-    """Least-squares tau, fixed delay and memory of t = t0 + tau ln(swing / (V - memory)).
+def fit_regeneration(latch_input, decision_time, swing, memory=True, limit=True):
+    """Least-squares tau, t0, memory and Vs of t = t0 + tau ln(swing / (Vs tanh(V / Vs) - memory)).
 
     The memory is the part of the latch input that the last, opposite decision
-    takes back. Without it the fit is the straight line in ln(V).
+    takes back, and Vs the input at which the latch's input pair limits. Either can
+    be left out, and without both the fit is the straight line in ln(V).
     """
     latch_input = np.asarray(latch_input, dtype=float)
     decision_time = np.asarray(decision_time, dtype=float)
-    if latch_input.shape != decision_time.shape or latch_input.size < (4 if memory else 3):
-        raise ModelError("the fit needs at least three pairs of input and decision time, four with memory")
+    least = 2 + int(memory) + int(limit) + 1
+    if latch_input.shape != decision_time.shape or latch_input.size < least:
+        raise ModelError(f"the fit needs at least {least} pairs of input and decision time")
     if np.any(~np.isfinite(latch_input)) or np.any(latch_input <= 0) or np.any(~np.isfinite(decision_time)):
         raise ModelError("latch inputs must be positive and decision times finite")
-    def line(held):
-        abscissa = np.log(swing / (latch_input - held))
+    smallest, largest = float(np.min(latch_input)), float(np.max(latch_input))
+
+    def line(held, reach):
+        imbalance = latch_input - held if math.isinf(reach) else reach * np.tanh(latch_input / reach) - held
+        if np.any(imbalance <= 0):
+            return math.nan, math.nan, math.inf
+        abscissa = np.log(swing / imbalance)
         slope, intercept = np.polyfit(abscissa, decision_time, 1)
         residual = decision_time - (intercept + slope * abscissa)
         return slope, intercept, float(np.sum(residual ** 2))
 
-    # the memory is found by a bounded search, tau and t0 by a straight line at each trial
-    held = 0.0
-    if memory:
-        smallest = float(np.min(latch_input))
-        search = optimize.minimize_scalar(lambda h: line(h)[2], bounds=(-smallest, 0.95 * smallest),
-                                          method="bounded", options={"xatol": 1e-3 * smallest})
-        held = float(search.x)
-    tau, fixed, _ = line(held)
-    if tau <= 0:
+    # memory and Vs by a grid and a simplex, tau and t0 by a straight line at each trial
+    held, reach = 0.0, math.inf
+    if memory or limit:
+        helds = np.linspace(-smallest, 0.95 * smallest, 21) if memory else [0.0]
+        reaches = largest * np.logspace(-1.5, 2, 15) if limit else [math.inf]
+        _, held, reach = min((line(h, r)[2], h, r) for h in helds for r in reaches)
+
+        def cost(point):
+            h = point[0] if memory else 0.0
+            r = math.exp(point[-1]) if limit else math.inf
+            if memory and not -smallest <= h < smallest:
+                return math.inf
+            return line(h, r)[2]
+
+        start = ([held] if memory else []) + ([math.log(reach)] if limit else [])
+        scale = ([0.05 * smallest] if memory else []) + ([0.3] if limit else [])
+        simplex = [start] + [[value + (step if i == j else 0.0) for j, value in enumerate(start)]
+                             for i, step in enumerate(scale)]
+        search = optimize.minimize(cost, start, method="Nelder-Mead",
+                                   options={"initial_simplex": simplex, "xatol": 1e-9, "fatol": 1e-30,
+                                            "maxiter": 4000})
+        held = float(search.x[0]) if memory else 0.0
+        reach = math.exp(search.x[-1]) if limit else math.inf
+    tau, fixed, _ = line(held, reach)
+    if not tau > 0:
         raise ModelError(f"decision time does not grow as the input falls (tau {tau:.3g} s)")
-    return float(tau), float(fixed), float(held)
+    return float(tau), float(fixed), float(held), float(reach)
 
 
 def pair_offset(width, length, matching):

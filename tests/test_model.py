@@ -84,42 +84,61 @@ def test_settling_rejects_an_unknown_pattern():
 
 # regeneration fit
 
-def synthetic_sweep(tau, fixed, memory, swing=0.6):
-    inputs = np.array([4, 5, 7, 10, 14, 20, 30, 50, 100, 200]) * 1e-3
-    return inputs, fixed + tau * np.log(swing / (inputs - memory))
+def synthetic_sweep(tau, fixed, memory, reach=math.inf, swing=0.6):
+    inputs = np.array([4, 5, 7, 10, 14, 20, 30, 50, 100, 200, 400]) * 1e-3
+    imbalance = inputs if math.isinf(reach) else reach * np.tanh(inputs / reach)
+    return inputs, fixed + tau * np.log(swing / (imbalance - memory))
 
 
 def test_fit_returns_the_known_tau():
-    inputs, times = synthetic_sweep(18e-12, 100e-12, 3e-3)
-    tau, fixed, memory = slicer.fit_regeneration(inputs, times, 0.6)
+    inputs, times = synthetic_sweep(18e-12, 100e-12, 3e-3, 0.15)
+    tau, fixed, memory, reach = slicer.fit_regeneration(inputs, times, 0.6)
     assert tau == pytest.approx(18e-12, rel=0.02)
     assert fixed == pytest.approx(100e-12, rel=0.02)
     assert memory == pytest.approx(3e-3, rel=0.02)
+    assert reach == pytest.approx(0.15, rel=0.02)
 
 
 def test_fit_tells_tau_from_twice_tau():
-    inputs, times = synthetic_sweep(36e-12, 100e-12, 3e-3)
-    tau, _, _ = slicer.fit_regeneration(inputs, times, 0.6)
+    inputs, times = synthetic_sweep(36e-12, 100e-12, 3e-3, 0.15)
+    tau, _, _, _ = slicer.fit_regeneration(inputs, times, 0.6)
     assert tau == pytest.approx(36e-12, rel=0.02)
     assert abs(tau - 18e-12) > 0.5 * 18e-12
 
 
-def test_fit_without_memory_finds_none():
+def test_fit_of_a_plain_log_law_finds_no_memory_or_limit():
     inputs, times = synthetic_sweep(20e-12, 80e-12, 0.0)
-    tau, _, memory = slicer.fit_regeneration(inputs, times, 0.6)
+    tau, _, memory, reach = slicer.fit_regeneration(inputs, times, 0.6)
     assert tau == pytest.approx(20e-12, rel=0.02)
     assert abs(memory) < 0.05e-3
+    assert reach > 2.0
+
+
+def test_straight_line_fit():
+    inputs, times = synthetic_sweep(20e-12, 80e-12, 0.0)
+    tau, fixed, memory, reach = slicer.fit_regeneration(inputs, times, 0.6, memory=False, limit=False)
+    assert (tau, fixed) == (pytest.approx(20e-12, rel=1e-6), pytest.approx(80e-12, rel=1e-6))
+    assert memory == 0.0 and math.isinf(reach)
 
 
 def test_fit_rejects_reversed_sweep():
     inputs, times = synthetic_sweep(20e-12, 80e-12, 0.0)
     with pytest.raises(slicer.ModelError):
-        slicer.fit_regeneration(inputs, times[::-1], 0.6, memory=False)
+        slicer.fit_regeneration(inputs, times[::-1], 0.6, memory=False, limit=False)
     with pytest.raises(slicer.ModelError):
         slicer.fit_regeneration(-inputs, times, 0.6)
 
 
 # error probability
+
+def test_limited_latch_input():
+    model = reference(memory=0.0, linear_range=0.1)
+    # 100 mV tanh(400 mV / 100 mV) is 99.93 mV
+    assert model.latch_time(0.4) == pytest.approx(40e-12 + 20e-12 * math.log(0.6 / 0.099933), rel=1e-4)
+    rate = 1.25e9
+    needed = model.required_overdrive(rate) * model.gain
+    assert model.latch_time(needed) == pytest.approx(0.5 / rate - model.sr_delay, rel=1e-9)
+
 
 def test_required_overdrive_against_hand_value():
     model = reference()

@@ -36,7 +36,7 @@ xbuf1 dout_y dout vdda 0 sg13g2_buf_2
 xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
-save v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
+save v(clk) v(xdut.latch_clk) v(dout) v(vdda) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
 ac lin 1 50meg 50meg
 let pins = mag(v(inp) - v(inn))
 let half = 0.5 / pins
@@ -48,6 +48,6 @@ alter @elinen[gain] = $minus
 echo "pins_scale = $&half"
 
 tran 1p <stop>
-wrdata <record> v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
+wrdata <record> v(clk) v(xdut.latch_clk) v(dout) v(vdda) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
 .endc
 .end

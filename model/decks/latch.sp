@@ -42,7 +42,7 @@ xbuf1 dout_y dout vdda 0 sg13g2_buf_2
 xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
-save v(clk) v(latch_clk) v(setb) v(resetb) v(dout) v(dout_b) v(vdda) v(outp) v(outn)
+save v(clk) v(latch_clk) v(dout) v(vdda) v(outp) v(outn)
 ac lin 1 50meg 50meg
 let latch_input = mag(v(outp) - v(outn))
 let side = 0.5 / latch_input
@@ -54,6 +54,6 @@ alter @elinen[gain] = $minus
 echo "latch_scale = $&side"
 
 tran 1p <stop>
-wrdata <record> v(clk) v(latch_clk) v(setb) v(resetb) v(dout) v(dout_b) v(vdda) v(outp) v(outn)
+wrdata <record> v(clk) v(latch_clk) v(dout) v(vdda) v(outp) v(outn)
 .endc
 .end
