@@ -9,9 +9,8 @@ from scipy import optimize, stats
 # a Gaussian tail of 1e-12 lies 7.03 sigma out
 ERROR_TARGET = 1e-12
 
-# kit matching coefficients of delvto, in V um
+# kit matching coefficient of NMOS delvto, in V um
 NMOS_MATCHING = 3.9e-3
-PMOS_MATCHING = 2.2e-3
 
 
 class ModelError(ValueError):
@@ -74,7 +73,7 @@ class Slicer:
             self.pole, period, edge, period / 2 + self.mux_delay, pattern)
 
     def delay(self, difference, period=800e-12, edge=100e-12, pattern="alternating"):
-        """t = t_mux + t_latch0 + tau ln(dV / (A Vin_eff)) + t_sr at an input difference.
+        """t = t_mux + t_latch(A Vin_eff) + t_sr at an input difference.
 
         Either sign of the difference gives the same delay, because the channel is
         symmetric and its offset is zero here.
@@ -136,8 +135,9 @@ class Slicer:
         """
         needed = float(stats.norm.isf(target)) * self.noise
 
+        # a rate whose V_req lies beyond the latch's limit has no overdrive at all
         def margin(rate):
-            return self.overdrive(rate, difference, offset) - needed
+            return max(self.overdrive(rate, difference, offset) - needed, -1.0)
 
         if margin(low) <= 0:
             return 0.0
@@ -147,7 +147,7 @@ class Slicer:
 
 
 def settled_fraction(pole, period, edge, sample, pattern="alternating", periods=40):
-    """One-pole response to a +-1 bit pattern with linear edges, at `sample` after a bit edge.
+    """One-pole response to a +-1 bit pattern with linear edges, `sample` into the last bit.
 
     "alternating" changes sign every bit (the delay bench); "step" is the first bit
     after a long run of the other sign. Edges are centred on the bit boundaries.
