@@ -289,3 +289,35 @@ latch clock stayed above 0.48 V. The restoring inverter
 has too little swing at the top code for the threshold spread of the stages behind
 it. The rows ring_top_latch_clock and ring_top_divider stay open in
 signoff/pending.
+
+Latch decision read at the latch outputs
+----------------------------------------
+
+The model's latch deck first took the decision as the first latch output through
+half VDDA after the latch clock. At tt both outputs passed half VDDA within 2 to
+27 ps of each other from 1 to 10 mV at the latch inputs, and at -1 and -2 mV the
+wrong output crossed first while DOUT kept its earlier state. Both StrongARM
+outputs fall together by far more than their difference before regeneration
+separates them, so no crossing of one output marks the decision. The deck now
+reads the decision at DOUT and subtracts the SR latch delay of its own deck.
+
+Latch fit stopped near its start
+--------------------------------
+
+The first fit of the latch deck took tau, the fixed delay and the latch's memory
+of its last decision by a least-squares routine in seconds and volts. It stopped
+near its starting point (tau 100 ps, no memory) and the model's delay was 166 %
+above the extracted channel's at tt. The memory is now found by a bounded search,
+with tau and the fixed delay from a straight line in ln(V) at each trial. The
+model then met the row at every corner (5.1 % at tt, 4.3 % at ss_hot, 13.6 % at
+ss_cold, 12.1 % at ff_cold).
+
+Latch law short at large inputs
+-------------------------------
+
+With the memory alone the model was 29 ps short of the extracted channel at
+100 mV at ss_cold (13.6 %), and 12.1 % short at ff_cold. The latch time in the
+latch deck fell by about 110 ps for each factor of e at 7 mV at the latch inputs,
+but by only 16 ps above 200 mV, where the input pair limits and the decision time
+flattens. The fit now carries the limit as Vs tanh(V / Vs), fitted on the latch
+deck with the rest, and the largest error over the corners fell to 3.5 %.

@@ -90,7 +90,7 @@ def latch(corner):
             raise SimulationError(f"latch input against the sign of the pattern at {amplitude * 1e3:g} mV")
         inputs.append(min(seen))
         decision.append(max(rows[k]["dout"] - rows[k]["latch_clock"] for k in bits))
-    if len(inputs) < 4:
+    if len(inputs) < 5:
         raise SimulationError(f"the latch decided only {len(inputs)} of {len(LATCH_INPUTS)} steps")
     if unresolved and max(unresolved) > min(a for a in LATCH_INPUTS if a not in unresolved):
         raise SimulationError(f"the latch missed {unresolved} V but decided smaller steps")

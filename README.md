@@ -53,8 +53,11 @@ release, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 
 latch are their extracted layouts (capacitance only), and the termination,
 injector, bias, clock mux, ring and divider are schematics with estimated wire
 loads. signoff prints such a row as met "on the schematic", because not every block
-of the deck is drawn. The model is not built yet. A figure that misses its limit is
-listed in signoff/pending.
+of the deck is drawn. The model row compares the Python model, built from its own
+block decks at each corner, with the extracted channel (doc/model.rst). Its
+figures come from `signoff sim signoff/antslicer.toml model --corner C` at each
+corner, not from a whole `signoff run`. A figure
+that misses its limit is listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -68,7 +71,7 @@ listed in signoff/pending.
 | ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.62 | met |
 | ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
-| model delay against extraction (%) | at most 15 | | | | | not built yet |
+| model delay against extraction, 2 to 100 mV (%) | at most 15 | 1.51 | 1.18 | 3.53 | 1.62 | met |
 | logic bench, reset test, slack, routing | | | | | | not built yet |
 
 The project's own rows, from the design review:
@@ -125,7 +128,8 @@ failing item stands in signoff/pending.
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
-BENCH = delay, ring or preamp. .ci/run installs what CI needs and calls `make test`.
+BENCH = delay, ring, preamp or model. The model testbench takes about 2 minutes of
+one core a corner. .ci/run installs what CI needs and calls `make test`.
 
 ## Layout of the project
 
@@ -134,6 +138,7 @@ BENCH = delay, ring or preamp. .ci/run installs what CI needs and calls `make te
 | cells/ | one subcircuit a block, and the top cell |
 | layout/ | a KLayout script a drawn cell, the rule check (rules.py) and the snapshot script |
 | benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns) and crossings.toml (the crossing corners) |
-| tests/ | unit tests of the measurements and the rule check, the generated line patterns (tests/cases) and planted faults (tests/faults) |
+| model/ | the Python model of delay and error probability, its command testbench (bench.py) and its ngspice decks (model/decks) |
+| tests/ | unit tests of the measurements, the model and the rule check, the generated line patterns (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the limits of the specification, the configuration, one configuration a drawn cell, and the pending list |
 | doc/ | design review, design failures, crossings, self-test, layout pictures |
