@@ -80,8 +80,9 @@ noise). The search runs from 0.1 to 5 GHz, so 5 means at least 5 GHz and 0 means
 that no clock rate meets 1e-12.
 
 The noise is an estimate from .noise, because ngspice has no periodic noise
-analysis and its devices are silent in transient. It is the preamp output noise
-with the latch in reset, integrated from 1 MHz to 100 GHz and divided by the gain.
+analysis and its devices are silent in transient. It is the output noise of the
+preamp in the top cell with the latch in reset, integrated from 1 MHz to 100 GHz
+and divided by the gain.
 The latch's own noise during regeneration is not in it.
 
 The offset sigma is computed from the kit's matching coefficient (NMOS delvto
@@ -91,8 +92,8 @@ preamp's input pair (70.4 um x 0.25 um) counts in full. The StrongARM's input pa
 inputs, 8.2 mV, with the cross-coupled pair at full weight as an upper bound, and
 divided by the gain. The StrongARM's PMOS pair, the preamp loads and its tail are
 left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.47 mV and
-2.28 mV from the fixed-seed mismatch run of the specification's offset row, which
-remains the judged figure.
+2.28 mV in this release's results for the specification's offset row (50
+fixed-seed mismatch samples on the schematic), which remains the judged figure.
 
 Parameters
 ----------
@@ -144,7 +145,7 @@ The latch deck drives the StrongARM from the bias and preamp, fed from a 50 ohm
 line that an AC step scales for an exact difference at the latch inputs, as the
 StrongARM's own testbench does. Its clock comes from CLK through 50 ohm and the
 clock mux, and it is loaded by the SR latch and its output buffers. One transient
-steps the latch input from 3 to 400 mV, three bits a step with the sign
+steps the latch input from 3 to 400 mV (nominal), three bits a step with the sign
 alternating, and the last two bits of each step are measured. The decision is read
 at DOUT, because at small inputs both latch outputs pass half VDDA before one of
 them turns back, so no latch output crossing marks it. A step that the latch does

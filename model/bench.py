@@ -76,10 +76,13 @@ def latch(corner):
     spice.run(deck, ["latch_scale"])
     columns = ["clk", "latch_clk", "dout", "vdda", "outp", "outn"]
     time, waves = spice.load(corner.folder / record, columns)
-    rows = records.decisions(time, waves, pattern)
+    return latch_steps(time, waves, pattern, LATCH_INPUTS)
 
+
+def latch_steps(time, waves, pattern, amplitudes):
+    rows = records.decisions(time, waves, pattern)
     inputs, decision, mux, unresolved = [], [], [], []
-    for amplitude, bits in zip(LATCH_INPUTS, pattern.measured):
+    for amplitude, bits in zip(amplitudes, pattern.measured):
         mux += [rows[k]["latch_clock"] - rows[k]["clock"] for k in bits]
         if any(rows[k]["dout"] is None for k in bits):
             unresolved.append(amplitude)
@@ -91,8 +94,8 @@ def latch(corner):
         inputs.append(min(seen))
         decision.append(max(rows[k]["dout"] - rows[k]["latch_clock"] for k in bits))
     if len(inputs) < 5:
-        raise SimulationError(f"the latch decided only {len(inputs)} of {len(LATCH_INPUTS)} steps")
-    if unresolved and max(unresolved) > min(a for a in LATCH_INPUTS if a not in unresolved):
+        raise SimulationError(f"the latch decided only {len(inputs)} of {len(amplitudes)} steps")
+    if unresolved and max(unresolved) > min(a for a in amplitudes if a not in unresolved):
         raise SimulationError(f"the latch missed {unresolved} V but decided smaller steps")
     supply = float(np.median(waves["vdda"]))
     return {"inputs": np.array(inputs), "decision": np.array(decision), "swing": supply / 2,

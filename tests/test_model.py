@@ -213,6 +213,29 @@ def test_channel_delay_takes_the_worse_edge(rise, fall):
     assert measured["pins"] == pytest.approx([2e-3, 10e-3], rel=1e-6)
 
 
+@pytest.mark.parametrize("rise, fall", [(150e-12, 120e-12), (120e-12, 150e-12)])
+def test_latch_step_takes_the_slower_decision(rise, fall):
+    amplitudes = [2e-3, 5e-3, 10e-3, 20e-3, 50e-3]
+    pattern = records.stepped(amplitudes)
+    time, waves = channel_record(pattern, rise, fall)
+    steps = bench.latch_steps(time, waves, pattern, amplitudes)
+    assert steps["decision"] == pytest.approx([140e-12] * 5, abs=2e-12)
+    assert steps["inputs"] == pytest.approx(4 * np.array(amplitudes), rel=1e-6)
+    assert steps["unresolved"] == []
+
+
+def test_latch_step_not_followed_is_left_out():
+    amplitudes = [2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3]
+    pattern = records.stepped(amplitudes)
+    time, waves = channel_record(pattern, 150e-12, 150e-12)
+    # hold DOUT through the first step, as a latch whose memory keeps its decision
+    held = time < pattern.start + (pattern.measured[0][-1] + 1) * pattern.period
+    waves["dout"] = np.where(held, SUPPLY, waves["dout"])
+    steps = bench.latch_steps(time, waves, pattern, amplitudes)
+    assert steps["unresolved"] == [2e-3]
+    assert len(steps["inputs"]) == 5
+
+
 def test_reversed_output_is_a_failure():
     pattern = records.stepped([2e-3, 10e-3])
     time, waves = channel_record(pattern, 150e-12, 150e-12, reverse=True)
