@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules logic reset-test flow unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -57,11 +57,22 @@ reset-test:
 flow:
 	sh flow/run.sh
 
+# the logic's core for d_cosim, which every deck of the top cell loads
+cosim: build/cosim/bist_cosim.vvp
+
+build/cosim/bist_cosim.vvp: rtl/bist.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -s bist_cosim -o $@ $<
+
+# datasheet curves from the last whole run
+datasheet:
+	$(PYTHON) doc/plots.py build/signoff/antslicer/spec
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS and OPEN go on
-signoff: layout
+signoff: layout cosim
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

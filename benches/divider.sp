@@ -1,5 +1,6 @@
 divider at the ring's top code, loaded as in the channel
 .include $ROOT/cells/antslicer.spice
+.include $ROOT/benches/logic_reset.inc
 .options method=gear reltol=1e-4
 
 * supplies
@@ -14,25 +15,22 @@ vc0 coarse0 0 {vdd_logic}
 vf2 fine2 0 {vdd_logic}
 vf1 fine1 0 {vdd_logic}
 vf0 fine0 0 {vdd_logic}
-vsign sign_src 0 {vdd_logic}
-rsign sign_src sign 50
+vreset bist_rst_n 0 0
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 sign clk_div vdda vddd 0 antslicer
+xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 bist_rst_n bist_done bist_pass ring_mon vdda vddd 0 antslicer
 
 * line open beyond the pads, as in test mode
 cinp inp 0 0.5p
 cinn inn 0 0.5p
 
-* the self-test logic's clock input, an estimate until the logic is placed
-xcdiv clk_div 0 cparasitic c=10f
 xbuf1 dout_y dout vdda 0 sg13g2_buf_2
 xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
-save xdut.ring_clk clk_div vddd
+save xdut.ring_clk xdut.clk_div vddd
 tran 1p 24n
-wrdata divider.txt v(xdut.ring_clk) v(clk_div) v(vddd)
+wrdata divider.txt v(xdut.ring_clk) v(xdut.clk_div) v(vddd)
 .endc
 .end

@@ -284,9 +284,78 @@ def ring(folder, settle, codes=32, fines=8):
     return figures
 
 
+def test_mode(path, start):
+    """Flags, ring rate, RING_MON ratio and sampling margin of one self-test run.
+
+    A check's DOUT is sampled at the second CLK_DIV edge after the edge that drops ARM,
+    so the margin is the time from DOUT's last crossing to that edge, over every check
+    whose decision changed DOUT in that time.
+    """
+    columns = ["ring_clk", "latch_clk", "clk_div", "arm", "sign", "dout", "inp", "inn",
+               "bist_done", "bist_pass", "ring_mon", "vddd", "vdda"]
+    time, waves = load(path, columns)
+    logic = float(np.median(waves["vddd"]))
+    analog = float(np.median(waves["vdda"]))
+
+    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    ring = ring[ring > start]
+    if len(ring) < 20:
+        raise MeasureError(f"{len(ring)} RING_CLK edges after {start:.3e} s")
+    ring_period = (ring[-1] - ring[0]) / (len(ring) - 1)
+    monitor = crossings(time, waves["ring_mon"], logic / 2, +1)
+    if len(monitor) >= 2:
+        ratio = (monitor[-1] - monitor[0]) / (len(monitor) - 1) / ring_period
+    else:
+        ratio = 0.0
+
+    divided = crossings(time, waves["clk_div"], logic / 2, +1)
+    arm_falls = crossings(time, waves["arm"], logic / 2, -1)
+    dout_edges = np.sort(np.concatenate([crossings(time, waves["dout"], analog / 2, +1),
+                                         crossings(time, waves["dout"], analog / 2, -1)]))
+    evaluations = crossings(time, waves["latch_clk"], analog / 2, +1)
+    difference = waves["inp"] - waves["inn"]
+
+    margins = []
+    inputs = []
+    for fall in arm_falls:
+        before = divided[divided < fall]
+        if len(before) == 0:
+            continue
+        after = divided[divided > before[-1]]
+        if len(after) < 2:
+            continue
+        strobe = after[1]
+        changes = dout_edges[(dout_edges > fall) & (dout_edges < strobe)]
+        if len(changes):
+            margins.append(strobe - changes[-1])
+        evaluation = evaluations[(evaluations > fall) & (evaluations < strobe)]
+        if len(evaluation):
+            polarity = 1.0 if sample(time, waves["sign"], evaluation[0]) > logic / 2 else -1.0
+            inputs.append(polarity * float(sample(time, difference, evaluation[0])))
+
+    # The run stops as BIST_DONE crosses half VDDD. BIST_PASS leaves the same register
+    # edge through the same bridge, so a high flag is then at the same level, and a
+    # quarter of VDDD tells it from a low one.
+    done = waves["bist_done"][-1] > logic / 4
+    passed = waves["bist_pass"][-1] > logic / 4
+    figures = {"done": int(done),
+               "pass": int(done and passed),
+               "checks": len(arm_falls),
+               "changed_checks": len(margins),
+               "ring_ghz": 1e-9 / ring_period,
+               "ring_mon_ratio": ratio,
+               "min_input_mv": 1e3 * min(inputs) if inputs else 0.0}
+
+    # a slicer that never resolves within the evaluation phase leaves no margin to print
+    if margins:
+        figures["margin_ps"] = 1e12 * min(margins)
+        figures["margin_periods"] = min(margins) / ring_period
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring", "ring_top"])
+    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring", "ring_top", "test_mode"])
     parser.add_argument("path")
     parser.add_argument("--rate", type=float)
     parser.add_argument("--bits", type=int)
@@ -306,6 +375,8 @@ def main(argv=None):
             figures = divider(args.path, args.start, args.cycles)
         elif args.kind == "ring_top":
             figures = ring_top(args.path, args.start, args.cycles)
+        elif args.kind == "test_mode":
+            figures = test_mode(args.path, args.start)
         else:
             figures = delay(args.path, args.edges, args.skip)
     except MeasureError as error:

@@ -22,8 +22,13 @@ rtest test_src test_en 50
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* the ring with its real loads: the clock mux into the StrongARM, and the divider
+* the ring with its real loads: the burst gate, the divider, and the clock mux into the StrongARM
+* The mux is driven from RING_CLK itself, so the latch clock shows every ring cycle. The
+* burst gate passes the ring's edges through two stages of its own, and its bench runs
+* the real path at the lowest and the top code.
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd_ring 0 ring
+xburst ring_clk arm_low burst_clk vddd 0 burst
+varm arm_low 0 0
 xmux clk ring_clk test_en latch_clk vdda vddd 0 clock_mux
 xdiv ring_clk clk_div vddd 0 divider
 
@@ -34,5 +39,5 @@ xlatch inp inn latch_clk setb resetb vdda 0 strongarm
 xcs setb 0 cparasitic c=2f
 xcr resetb 0 cparasitic c=2f
 
-* the self-test logic's clock input, an estimate until the logic is placed
+* the self-test logic's clock input, its boundary flip-flops and clock tree, estimated
 xcdiv clk_div 0 cparasitic c=10f

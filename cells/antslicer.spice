@@ -1,4 +1,6 @@
-.subckt antslicer inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 sign clk_div vdda vddd vss
+.include $ROOT/cells/bist.spice
+
+.subckt antslicer inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 bist_rst_n bist_done bist_pass ring_mon vdda vddd vss
 
 * line
 xterm inp inn vdda vss termination
@@ -11,9 +13,13 @@ xsa outp outn latch_clk setb resetb vdda vss strongarm
 xsr setb resetb dout dout_b vdda vss sr_latch
 
 * clocks
-xmux clk ring_clk test_en latch_clk vdda vddd vss clock_mux
+xmux clk burst_clk test_en latch_clk vdda vddd vss clock_mux
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd vss ring
+xburst ring_clk arm burst_clk vddd vss burst
 xdiv ring_clk clk_div vddd vss divider
+
+* self-test logic
+xbist clk_div bist_rst_n dout arm sign bist_done bist_pass ring_mon vddd vss bist
 
 * routes between the drawn cells, estimated
 * they stay here, in the cell that is not drawn, so extracting one block does not drop them
@@ -24,3 +30,4 @@ xcw4 resetb vss cparasitic c=1.5f
 xcw5 dout vss cparasitic c=2f     ; dout to its buffers and the sampling flip-flop
 xcw6 dout_b vss cparasitic c=2f
 .ends antslicer
+

@@ -173,6 +173,7 @@ def parameters(corner):
         "bw_ghz": model.bandwidth / 1e9,
         "vcm_mv": amplifier["vcm_mv"],
         "tau_ps": tau * 1e12,
+        "swing_mv": regeneration["swing"] * 1e3,
         "latch_fixed_ps": model.latch_delay * 1e12,
         "memory_mv": memory * 1e3,
         "linear_range_mv": linear_range * 1e3,

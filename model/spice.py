@@ -65,8 +65,9 @@ def run(deck, names, timeout=600):
     deck = Path(deck)
     log = deck.with_suffix(".log")
     try:
+        # the top cell includes its logic block's cell through $ROOT
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True,
-                                text=True, timeout=timeout, env=os.environ)
+                                text=True, timeout=timeout, env=dict(os.environ, ROOT=str(ROOT)))
     except (OSError, subprocess.TimeoutExpired) as error:
         raise SimulationError(f"{deck.name}: ngspice did not run: {error}") from error
     output = result.stdout + result.stderr

@@ -2,6 +2,7 @@ model channel clock-to-output delay against the difference at the pins
 .include <header>
 .include <netlist>
 .include <root>/cells/antslicer.spice
+.include <root>/benches/logic_reset.inc
 .options method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
@@ -22,14 +23,14 @@ rclk clock_source clk 50
 
 * test mode off
 vtest test_en 0 0
-vsign sign 0 0
+vreset bist_rst_n 0 0
 vc1 coarse1 0 0
 vc0 coarse0 0 0
 vf2 fine2 0 0
 vf1 fine1 0 0
 vf0 fine0 0 0
 
-xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 sign clk_div vdda vddd 0 antslicer
+xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 bist_rst_n bist_done bist_pass ring_mon vdda vddd 0 antslicer
 
 * output buffers as loads
 xbuf1 dout_y dout vdda 0 sg13g2_buf_2
