@@ -284,15 +284,118 @@ def ring(folder, settle, codes=32, fines=8):
     return figures
 
 
+def burst_record(path, least_falls):
+    """Latch clock phases passed after each ARM fall, and the hold while ARM is high.
+
+    A passed phase is the time between successive crossings of half VDDA. It is a
+    runt unless it reaches 20 % (low) or 80 % (high) of VDDA and lasts a quarter
+    period, and a runt is counted as an extra phase.
+    """
+    time, waves = load(path, ["arm", "latch_clk", "ring_clk", "vddd", "vdda"])
+    logic = float(np.median(waves["vddd"]))
+    analog = float(np.median(waves["vdda"]))
+    latch = waves["latch_clk"]
+    falls = crossings(time, waves["arm"], logic / 2, -1)
+    rises = crossings(time, waves["arm"], logic / 2, +1)
+    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    if len(falls) < least_falls:
+        raise MeasureError(f"{path}: {len(falls)} ARM falls, at least {least_falls} wanted")
+    swept = ring[ring > falls[0]]
+    if len(swept) < 3:
+        raise MeasureError(f"{path}: the ring does not run while ARM is swept")
+    period = float(np.median(np.diff(swept)))
+    down = crossings(time, latch, analog / 2, -1)
+    up = crossings(time, latch, analog / 2, +1)
+    events = sorted([(t, -1) for t in down] + [(t, +1) for t in up])
+
+    phases, extra, missing, hold, arrivals = [], 0, 0, 0.0, []
+    for index, fall in enumerate(falls):
+        before = ring[ring < fall]
+        if len(before) == 0:
+            raise MeasureError(f"{path}: no ring edge before the ARM fall at {fall:.4e} s")
+        arrivals.append(((fall - before[-1]) / period) % 1.0)
+        if sample(time, latch, fall) < 0.8 * analog:
+            hold = max(hold, 99.0)
+
+        # burst, from the fall of ARM to its next rise
+        later = rises[rises > fall]
+        end = later[0] if len(later) else time[-1]
+        inside = [(t, edge) for t, edge in events if fall < t < end]
+        kinds = []
+        for (start, edge), (stop, _) in zip(inside[:-1], inside[1:]):
+            window = (time >= start) & (time <= stop)
+            low = edge < 0
+            reached = (np.min(latch[window]) < 0.2 * analog) if low else (np.max(latch[window]) > 0.8 * analog)
+            if not reached or stop - start < period / 4:
+                extra += 1
+                continue
+            kinds.append("low" if low else "high")
+            phases.append(100 * (stop - start) / period)
+        expected = ["low", "high"]
+        matched = 0
+        for kind in kinds:
+            if matched < 2 and kind == expected[matched]:
+                matched += 1
+        missing += 2 - matched
+        extra += len(kinds) - matched
+        if inside and inside[-1][1] > 0:
+            missing += 1
+
+        # hold, from the rise of ARM to the next fall or the end of the record
+        if not len(later):
+            continue
+        following = falls[falls > later[0]]
+        stop = following[0] if len(following) else time[-1]
+        if stop - later[0] < 3 * period:
+            continue
+        held = [(t, edge) for t, edge in events if later[0] < t < stop]
+        if len(held) == 0 or held[0][1] < 0:
+            hold = max(hold, 99.0)
+        else:
+            hold = max(hold, (held[0][0] - later[0]) / period)
+        extra += max(len(held) - 1, 0)
+
+    ordered = np.sort(arrivals)
+    gaps = np.append(np.diff(ordered), 1.0 - ordered[-1] + ordered[0])
+    return {"phases": phases, "extra": extra, "missing": missing, "hold": hold,
+            "falls": len(falls), "gap_pct": 100 * float(np.max(gaps)), "ghz": 1e-9 / period}
+
+
+def burst(folder, least_falls, codes=("low", "top")):
+    """Figures of the burst bench over its records, one a ring code."""
+    records = {code: burst_record(f"{folder}/burst_{code}.txt", least_falls) for code in codes}
+    figures = {}
+    everything = []
+    for code, record in records.items():
+        phases = record["phases"]
+        everything += phases
+        figures[f"{code}_min_pct"] = min(phases) if phases else 0.0
+        figures[f"{code}_max_pct"] = max(phases) if phases else 100.0
+        figures[f"{code}_ghz"] = record["ghz"]
+    figures.update({
+        "phases_min_pct": min(everything) if everything else 0.0,
+        "phases_max_pct": max(everything) if everything else 100.0,
+        "extra_phases": sum(record["extra"] for record in records.values()),
+        "missing_phases": sum(record["missing"] for record in records.values()),
+        "falls": min(record["falls"] for record in records.values()),
+        "arrival_gap_pct": max(record["gap_pct"] for record in records.values()),
+        "hold_periods": max(record["hold"] for record in records.values()),
+    })
+    if "top" in records:
+        figures["rate_ghz"] = records["top"]["ghz"]
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["channel", "delay", "divider", "ring", "ring_top"])
+    parser.add_argument("kind", choices=["burst", "channel", "delay", "divider", "ring", "ring_top"])
     parser.add_argument("path")
     parser.add_argument("--rate", type=float)
     parser.add_argument("--bits", type=int)
     parser.add_argument("--skip", type=int, default=0)
     parser.add_argument("--start", type=float, default=2e-9)
     parser.add_argument("--edges", type=int, default=2, help="least DOUT edges in a delay record")
+    parser.add_argument("--falls", type=int, default=8, help="least ARM falls in each burst record")
     parser.add_argument("--cycles", type=int, default=8, help="least CLK_DIV cycles of a divider record, or RING_CLK cycles of a ring_top record")
     args = parser.parse_args(argv)
     try:
@@ -304,6 +407,8 @@ def main(argv=None):
             figures = ring(args.path, args.start)
         elif args.kind == "divider":
             figures = divider(args.path, args.start, args.cycles)
+        elif args.kind == "burst":
+            figures = burst(args.path, args.falls)
         elif args.kind == "ring_top":
             figures = ring_top(args.path, args.start, args.cycles)
         else:

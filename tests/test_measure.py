@@ -355,3 +355,117 @@ def test_ring_top_wants_enough_edges(tmp_path):
         measure.ring_top(ring_top_record(tmp_path, 1 / 0.5e9), 6e-9, 10)
     with pytest.raises(measure.MeasureError):
         measure.ring_top(tmp_path / "absent.txt", 6e-9, 10)
+
+
+def burst_record(path, period=400e-12, low=0.5, passed=1, runt=None, weak=None, swap=False,
+                 step=1 / 9, falls=10):
+    """Ring clock, ARM falls stepping through the ring phase, and the latch clock's burst.
+
+    Each burst starts at the third ring rise after ARM falls and passes `passed` ring
+    periods, with the low phase `low` of a period, then the latch clock is held low
+    until 1.5 periods after ARM rises.
+    """
+    cycle = (9 + step) * period
+    start = 5 * period + 0.3 * period
+    end = start + falls * cycle
+    time = np.arange(0, end, period / 400)
+    ring = square(time, period, 0.0)
+    arm = np.full_like(time, SUPPLY)
+    changes, levels = [], []
+    for index in range(falls):
+        fall = start + index * cycle
+        rise = fall + 5.5 * period
+        arm[(time >= fall) & (time < rise)] = 0.0
+        first = (np.floor(fall / period) + 3) * period
+        for count in range(passed):
+            begin = first + count * period
+            changes += [begin, begin + low * period]
+            levels += [(SUPPLY, 0.0), (0.0, SUPPLY)]
+        changes.append(first + passed * period)
+        levels.append((SUPPLY, 0.0))
+        changes.append(rise + 1.5 * period)
+        levels.append((0.0, SUPPLY))
+    latch = edge_wave(time, changes, levels, rise=period / 40)
+    if runt is not None:
+        # a short high pulse in the first held-low stretch
+        at = (np.floor(start / period) + 3 + passed) * period + 0.5 * period
+        latch = np.where((time >= at) & (time < at + runt), SUPPLY, latch)
+    if weak is not None:
+        # the first passed high phase reaches only this share of the supply
+        first = (np.floor(start / period) + 3) * period
+        window = (time >= first + low * period) & (time < first + 1.05 * period)
+        latch = np.where(window, np.minimum(latch, weak * SUPPLY), latch)
+    if swap:
+        latch = SUPPLY - latch
+    supply = np.full_like(time, SUPPLY)
+    return write_wrdata(path, time, [arm, latch, ring, supply, supply])
+
+
+def burst_folder(tmp_path, **top):
+    burst_record(tmp_path / "burst_low.txt", period=2.8e-9)
+    burst_record(tmp_path / "burst_top.txt", **top)
+    return tmp_path
+
+
+def test_burst_of_one_period(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path), 10)
+    assert figures["phases_min_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["phases_max_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["extra_phases"] == 0
+    assert figures["missing_phases"] == 0
+    assert figures["falls"] == 10
+    assert figures["arrival_gap_pct"] == pytest.approx(100 / 9, abs=0.5)
+    assert figures["hold_periods"] == pytest.approx(1.5, abs=0.05)
+    assert figures["rate_ghz"] == pytest.approx(2.5, rel=1e-3)
+    assert figures["low_ghz"] == pytest.approx(1 / 2.8, rel=1e-3)
+
+
+def test_burst_counts_an_extra_period(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, passed=2), 10)
+    assert figures["extra_phases"] == 20
+    assert figures["missing_phases"] == 0
+
+
+def test_burst_of_half_rate_phases(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, period=800e-12), 10)
+    assert figures["top_min_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["rate_ghz"] == pytest.approx(1.25, rel=1e-3)
+
+
+def test_burst_reports_a_short_phase(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, low=0.4), 10)
+    assert figures["phases_min_pct"] == pytest.approx(40, abs=0.5)
+    assert figures["phases_max_pct"] == pytest.approx(60, abs=0.5)
+    assert figures["top_min_pct"] == pytest.approx(40, abs=0.5)
+    assert figures["low_min_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_burst_counts_a_runt(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, runt=40e-12), 10)
+    # the held low is cut in two: the stretch before the runt and the runt itself
+    assert figures["extra_phases"] == 2
+    assert figures["missing_phases"] == 0
+    figures = measure.burst(burst_folder(tmp_path, weak=0.7), 10)
+    assert figures["extra_phases"] == 1
+    assert figures["missing_phases"] == 1
+
+
+def test_burst_catches_a_swapped_clock(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, swap=True), 10)
+    assert figures["hold_periods"] == 99
+    assert figures["missing_phases"] >= 10
+
+
+def test_burst_catches_a_gap_in_the_arrival_phases(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, step=0.02), 10)
+    assert figures["arrival_gap_pct"] == pytest.approx(82, abs=1)
+
+
+def test_burst_fails_a_missing_or_short_record(tmp_path):
+    burst_record(tmp_path / "burst_low.txt")
+    with pytest.raises(measure.MeasureError):
+        measure.burst(tmp_path, 10)
+    burst_record(tmp_path / "burst_top.txt", falls=6)
+    with pytest.raises(measure.MeasureError):
+        measure.burst(tmp_path, 10)
+    assert measure.main(["burst", str(tmp_path)]) == 1
