@@ -37,12 +37,12 @@ rtest test_src test_en 50
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* arm falls every 9 2/17 ring periods, so nine falls step 2/17 of a period and
-* leave no gap over 1/8 of it with the period known to 0.1 %
+* arm falls every 9 1/9 ring periods, so ten falls step 1/9 of a period and leave
+* no gap over 1/8 of it while the period is known to 0.15 %
 * The control block measures the settled period first and sets ring_period from it.
 .param ring_period = 1n
 .param arm_start = 100n
-varm arm_src 0 pulse({vdd_logic} 0 {arm_start} 50p 50p {5.5 * ring_period} {(9 + 2 / 17) * ring_period})
+varm arm_src 0 pulse({vdd_logic} 0 {arm_start} 50p 50p {5.5 * ring_period} {(9 + 1 / 9) * ring_period})
 rarm arm_src arm 50
 
 * the ring, the burst gate, the clock mux into the latch, and the divider
@@ -85,7 +85,7 @@ foreach top $codes
   meas tran final when v(ring_clk)=$&half rise=$&last td=$&from
   let period = (final - first) / cycles
   let start = final + period
-  let stop = start + 9 * (9 + 2 / 17) * period
+  let stop = start + 10 * (9 + 1 / 9) * period
   set period = "$&period"
   set start = "$&start"
   set stop = "$&stop"

@@ -372,9 +372,11 @@ def burst(folder, least_falls, codes=("low", "top")):
         figures[f"{code}_min_pct"] = min(phases) if phases else 0.0
         figures[f"{code}_max_pct"] = max(phases) if phases else 100.0
         figures[f"{code}_ghz"] = record["ghz"]
+    # a record with no full phase fails both phase rows, whatever the others passed
+    passed = all(record["phases"] for record in records.values())
     figures.update({
-        "phases_min_pct": min(everything) if everything else 0.0,
-        "phases_max_pct": max(everything) if everything else 100.0,
+        "phases_min_pct": min(everything) if passed else 0.0,
+        "phases_max_pct": max(everything) if passed else 100.0,
         "extra_phases": sum(record["extra"] for record in records.values()),
         "missing_phases": sum(record["missing"] for record in records.values()),
         "falls": min(record["falls"] for record in records.values()),

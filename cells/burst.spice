@@ -5,7 +5,7 @@ xmkbp ckb ring_clk vddd vddd sg13_lv_pmos w=6u l=0.13u
 xmkbn ckb ring_clk vss vss sg13_lv_nmos w=3u l=0.13u
 
 * static master-slave flip-flops with clocked keepers, so a stopped ring leaves
-* every node driven; all but the hold flop take the fall of ring_clk
+* every node driven. All but the hold flop take the fall of ring_clk.
 
 * retiming of arm, two stages
 xm1mtn arm ring_clk m1 vss sg13_lv_nmos w=1u l=0.13u
@@ -104,6 +104,8 @@ xmhbn1 holdb qh hbj vss sg13_lv_nmos w=3u l=0.13u
 xmhbn2 hbj q2n vss vss sg13_lv_nmos w=3u l=0.13u
 
 * enable, high from the fall of ring_clk after retiming for two ring periods
+* It must settle within the half period before the next rise, which the top code
+* misses at ss_hot and ss_cold (2.6 GHz, ring_clk low for about 178 ps).
 xmenp1 enj q2 vddd vddd sg13_lv_pmos w=2u l=0.13u
 xmenp2 en s4 enj vddd sg13_lv_pmos w=2u l=0.13u
 xmenn1 en q2 vss vss sg13_lv_nmos w=0.5u l=0.13u

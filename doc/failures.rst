@@ -289,3 +289,64 @@ latch clock stayed above 0.48 V. The restoring inverter
 has too little swing at the top code for the threshold spread of the stages behind
 it. The rows ring_top_latch_clock and ring_top_divider stay open in
 signoff/pending.
+
+Burst enable late at the top code
+---------------------------------
+
+In the first burst gate the flip-flops were clocked from a second local inverter
+of ring_clk, and the enable, a NOR of two flip-flop outputs, reached the clock
+gate about 200 ps after the fall of ring_clk at the top code at tt, after the rise
+that it should have let through. The burst started a period late and held the
+latch clock high for 1.2 periods after its first phase. The flip-flops now take
+ring_clk itself as one clock phase, with wider transmission gates, and the
+enable arrives about 75 ps before the rise at tt.
+
+Burst arrival phases did not walk
+---------------------------------
+
+The burst bench sets the spacing of its ARM falls from a ring period measured in
+a first run. At the lowest code the ring slows by 2 % over its first 20 ns at tt
+and by 4 % over its first 50 ns at ss_hot, so a period timed from 8 ns stepped the
+falls by 1 % of a period instead of 11 %. The lowest code is now timed from 56 ns.
+Nine falls stepping 1/9 of a period left a gap of 13.9 % at ss_hot, where the
+period was 0.03 % off, so ten falls are run.
+
+Burst gate at the top code on slow silicon (open)
+-------------------------------------------------
+
+At ss_hot and ss_cold the top code runs at 2.64 and 2.60 GHz, and ring_clk is low
+for about 178 ps. The static master-slave flip-flops of the retiming take 130 to
+180 ps from the fall of ring_clk to their outputs there, so the enable arrives
+after the next rise and the hold a period late. At ss_hot the burst then passes
+two periods (42.6 % shortest phase, 18 extra and 4 missing phases over nine
+falls); at ss_cold 18 phases are extra and 27 missing. The lowest code passes at
+both corners, with phases of 47.3 to 52.8 % at ss_hot and 45.9 to 54.2 % at
+ss_cold. These changes were run at the top code at ss_hot:
+
+* the enable and the hold taken from flip-flops whose slaves are clocked inverters
+  gated by ring_clk itself: the enable rose 72 ps after the fall, but the fourth
+  retiming stage, loaded by the master of the hold flip-flop, did not settle in
+  half a period and its keeper pulled it back;
+* clocked-inverter slaves in every flip-flop: each output was held only by its
+  keeper while the next master sampled it, and charge sharing stalled it at
+  mid-rail;
+* flip-flops on the rise of ring_clk, a latch open while ring_clk is low for the
+  enable and a pair of latches for the hold, so that each has a whole period:
+  ring_clk, now loaded by about 37 um of clocked gates against the 22 um that the
+  ring's output stage was sized for, rose in 160 ps, and the stages still took 130
+  to 190 ps;
+* a local buffer for ring_clk with its own clock tree: ck and ckb overlapped by
+  50 ps, and the first flip-flop passed arm through on the wrong edge;
+* the enable from latches open while ring_clk is high, with every stage a clocked
+  inverter: each stage took about 100 ps, and the second flip-flop's slave closed
+  at 0.7 V and was pulled back;
+* the first cut with its hold taken by a latch open while ring_clk is high: the
+  second retiming stage switched 173 ps after the fall, at the next rise, so the
+  enable rose while ring_clk was high and the hold fell during the first passed
+  phase.
+
+The gate kept is the first cut, which passes at tt and ff_cold. A gate that meets
+the top code on slow silicon needs stages of about two gate delays between sharp,
+non-overlapping local clocks, with ring_clk itself loaded no more than the mux
+loaded it, and a run over the whole self-test range at ss_hot and ss_cold. The rows
+are open in signoff/pending.

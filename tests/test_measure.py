@@ -456,6 +456,14 @@ def test_burst_catches_a_swapped_clock(tmp_path):
     assert figures["missing_phases"] >= 10
 
 
+def test_burst_fails_a_code_that_passes_no_phase(tmp_path):
+    figures = measure.burst(burst_folder(tmp_path, passed=0), 10)
+    assert figures["phases_min_pct"] == 0
+    assert figures["phases_max_pct"] == 100
+    assert figures["low_min_pct"] == pytest.approx(50, abs=0.5)
+    assert figures["missing_phases"] == 20
+
+
 def test_burst_catches_a_gap_in_the_arrival_phases(tmp_path):
     figures = measure.burst(burst_folder(tmp_path, step=0.02), 10)
     assert figures["arrival_gap_pct"] == pytest.approx(82, abs=1)
