@@ -6,8 +6,9 @@ vlogic vddd 0 {vdd_logic}
 vanalog vdda 0 {vdd}
 
 * codes: the lowest, or the top code of the self-test range
-* The top code is the highest one at or below 3.3 GHz in the ring bench at each corner
-* (3.1 at 1.32 V, 3.3 at 1.2 V, 3.7 at 1.08 V). It follows VDDD, which the ring runs on.
+* The top code is the highest one at or below 3.3 GHz: 3.1 at 1.32 V and 3.3 at 1.2 V
+* from the ring bench, and 3.7, the last code, at 1.08 V, where it runs at 2.6 GHz
+* here. It follows VDDD, which the ring runs on.
 .param top_code = {vdd_logic > 1.3 ? 25 : (vdd_logic > 1.15 ? 27 : 31)}
 .param use_top = 0
 .param code = {use_top * top_code}

@@ -72,8 +72,8 @@ same two gates, so the phases follow the ring's own duty. When ARM is retimed hi
 the hold is released at once and the latch clock rises.
 
 The testbench runs the ring at the lowest code and at the top code of the
-self-test range, which is the highest code at or below 3.3 GHz in the ring
-testbench at each corner. It measures the ring period first and then lets ARM fall
+self-test range, which is the highest code at or below 3.3 GHz. The ring testbench
+gives it at tt and ff_cold, and at 1.08 V the last code runs below 3.3 GHz. It measures the ring period first and then lets ARM fall
 ten times through 50 ohm, stepping 1/9 of a period, so the arrival phases cover the
 period. The latch clock is the StrongARM's own, through the clock mux with TEST_EN
 high. Phases are timed at half VDDA, and a phase that misses 20 or 80 % of VDDA or
