@@ -350,6 +350,9 @@ def test_mode(path, start):
     if margins:
         figures["margin_ps"] = 1e12 * min(margins)
         figures["margin_periods"] = min(margins) / ring_period
+    return figures
+
+
 def burst_record(path, least_falls):
     """Latch clock phases passed after each ARM fall, and the hold while ARM is high.
 
