@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -56,6 +56,15 @@ reset-test:
 
 flow:
 	sh flow/run.sh
+
+# self-test runs outside CI, results in doc/self_test.rst
+# codes of the top coarse range at tt, against the channel's error-free rate
+test-mode-sweep: layout cosim
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=24,25,27,28 --out build/signoff/test_mode_sweep
+
+# a 10 cm open stub at the passing code
+test-mode-long-stub: layout cosim
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=26 --at stub_cm=10 --out build/signoff/test_mode_stub
 
 # the logic's core for d_cosim, which every deck of the top cell loads
 cosim: build/cosim/bist_cosim.vvp

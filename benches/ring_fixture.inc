@@ -22,13 +22,12 @@ rtest test_src test_en 50
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* the ring with its real loads: the burst gate, the divider, and the clock mux into the StrongARM
-* The mux is driven from RING_CLK itself, so the latch clock shows every ring cycle. The
-* burst gate passes the ring's edges through two stages of its own, and its bench runs
-* the real path at the lowest and the top code.
+* the ring with the clock mux into the StrongARM, and the divider
+* In the top cell the burst gate sits between the ring and the mux, and its input
+* loads RING_CLK with 28 um of gates against the mux's 18 um. The mux is driven
+* from RING_CLK here, so that the latch clock shows every ring cycle; the burst
+* testbench runs the real path at the lowest and the top code.
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd_ring 0 ring
-xburst ring_clk arm_low burst_clk vddd 0 burst
-varm arm_low 0 0
 xmux clk ring_clk test_en latch_clk vdda vddd 0 clock_mux
 xdiv ring_clk clk_div vddd 0 divider
 

@@ -377,8 +377,36 @@ ss_cold. These changes were run at the top code at ss_hot:
   enable rose while ring_clk was high and the hold fell during the first passed
   phase.
 
+Two more gates were run, with RING_CLK buffered once into a local ck and every
+stage a static latch open on alternate phases of ck, so that each latch gets its
+input settled half a period ahead and needs only its own clock to output delay.
+The gate was burst_clk = (ck and enable) or hold, with the enable changing only
+while ck is low and the hold only while it is high, one period later:
+
+* with transmission-gate latches and an output inverter, each latch took about
+  190 ps after ck at ss_hot, and ck itself lagged ring_clk by 120 ps, so the
+  enable rose as ck rose and the burst passed a runt; ARM's rise also took five
+  ring periods to reach the gate through the nine latches, against three;
+* with a clocked inverter and a weak keeper for each latch, the stage took 80 ps
+  in the first latch but the hold latch's input reached only 0.76 V in its open
+  half period, so the hold rose after the passed evaluation phase had begun.
+
 The gate kept is the first cut, which passes at tt and ff_cold. A gate that meets
 the top code on slow silicon needs stages of about two gate delays between sharp,
 non-overlapping local clocks, with ring_clk itself loaded no more than the mux
 loaded it, and a run over the whole self-test range at ss_hot and ss_cold. The rows
 are open in signoff/pending.
+
+Test-mode run stalled at its start
+----------------------------------
+
+The first test-mode runs stopped with "timestep too small" on the VDDD source
+within the first 1.4 ns at some codes and corners. With KLU the run at code 26
+stopped at ss_hot and at tt, and without it the same deck ran. A later deck that
+started the ring by a TEST_EN edge at 1 ns, with the operating point in normal
+mode, stopped at 0.94 to 1.35 ns at ss_hot with gear, gear of order 2, trap, and
+trtol of 1 alike, before the ring had run a cycle. The deck kept computes its
+operating point with TEST_EN high and the ring held at its stopped levels by .ic,
+without KLU, and runs code 26 at tt and ss_hot through to BIST_DONE. The same deck
+stopped at 1.2 ns at the top code at tt (4.3 GHz, outside the self-test range),
+which is not run.
