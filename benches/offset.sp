@@ -40,9 +40,10 @@ set low = -0.02
 set high = 0.02
 set pins = 0
 
-* bisection to 80 uV of emf, keeping each trial's difference at the pins, so the
+* bisection to 0.31 mV of emf (about 0.15 mV at the pins, 0.09 mV rms against a
+* sigma near 2.5 mV), keeping each trial's difference at the pins, so the
 * termination's spread does not enter the offset
-repeat 9
+repeat 7
   let trial = ($low + $high) / 2
   alter vtrialp dc = $&trial
   let opposite = -trial

@@ -61,7 +61,9 @@ is named.
      - Test condition of at most 2 cm of open stub, single decisions, both far-end
        cases stated in the datasheet.
      - whole test-mode run with a 2 cm open line
-     - not built yet (listed)
+     - met at tt and ss_hot at code 26 (BIST_PASS high, 9.98 and 8.99 mV at the
+       evaluating edges); a 10 cm stub, run once, also passes at tt, because the
+       line has two CLK_DIV cycles to settle
    * - 5
      - The sign path settled too late for the checked decision, and the ring's top
        code at ff_cold outran the divider and the logic.
@@ -69,8 +71,9 @@ is named.
      - A BIST range up to 3.3 GHz, logic timed at 1.2 ns, and a divider that counts
        at the ring's top code at every corner.
      - divider bench at the top code; flow slack rows
-     - divider counts at the top code at every corner and crossing; logic not built
-       yet (listed)
+     - divider counts at the top code at every corner and crossing; the routed logic
+       has SETUP and HOLD ns of setup and hold slack at 1.2 ns and no routing
+       violation
    * - 6
      - The preamplifier tail had about 0.13 V at ss_cold with an L = 0.5 um pair.
      - moderate
@@ -94,8 +97,8 @@ is named.
      - Legs matched within 1 % by resistor ratio, BIST_RST_N released at least 10 us
        after TEST_EN.
      - injector bench with 20 mismatch samples; test-mode bench
-     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); test-mode bench
-       not built yet (listed)
+     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); the test-mode run
+       with mismatched legs at ss_cold and ff_cold is not run (listed)
    * - 9
      - With 100 nF coupling the operating point charged the capacitors to the first
        bit, so half the decisions saw 0 mV.
@@ -119,8 +122,11 @@ is named.
      - serious
      - The self-test checks single decisions through a burst gate: one full-rate
        reset phase and one full-rate evaluation phase a check.
-     - burst bench; test-mode run with a planted first-evaluation failure
-     - not built yet (listed)
+     - burst bench; logic bench; test-mode run
+     - the burst gate passes one reset and one evaluation phase at tt and ff_cold and
+       at the lowest code everywhere, but not at the top code at ss_hot and ss_cold
+       (listed); the logic bench fails a slicer that keeps its old decision at sign
+       changes; a test-mode case failing for the slicer's sake is not shown (listed)
    * - 12
      - The injected offset follows 10 mV x VDDA / 1.2 V, which lands on 9.0 and 11.0
        mV at the supply ends, so a bound of 9 to 11 mV at every corner could not hold
@@ -149,7 +155,7 @@ is named.
      - serious
      - SIGN changes one CLK_DIV cycle after ARM rises, never in the same cycle.
      - logic bench; test-mode run
-     - not built yet (listed)
+     - met: the logic bench asserts the order in every case, 0 failures
    * - 15
      - HOLD and FIRE were two bits retimed separately into the ring clock, and the
        flip-flop's unequal edges cut or lost phases at 7 to 13 % of codes.
@@ -157,7 +163,8 @@ is named.
      - One level, ARM, retimed through two ring-clock flip-flops inside the burst
        gate.
      - burst bench over a whole ring period of ARM arrival
-     - not built yet (listed)
+     - met at tt and ff_cold at both codes and at the lowest code everywhere; open at
+       the top code at ss_hot and ss_cold (listed)
    * - 16
      - DOUT was sampled one CLK_DIV cycle after FIRE, a ring-rate path no timing
        check covered.
@@ -165,14 +172,16 @@ is named.
      - DOUT is sampled on the edge that opens the next check, eight ring periods
        after ARM falls.
      - test-mode run, sampling margin
-     - not built yet (listed)
+     - met: 1881 ps (4.2 ring periods) at tt and 3015 ps (4.2) at ss_hot at code 26,
+       1639 ps at code 27 at tt
    * - 17
      - The test-mode run with the logic as transistors would take about an hour.
      - serious
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - not built yet (listed)
+     - met: a run takes TMRUN minutes of one core; CI runs code 26 at tt and at
+       ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
        which stand for the routes between cells, so the extracted delay would read

@@ -128,6 +128,91 @@ within 0.3 ns. A matched far end halves the injected offset. BIST_RST_N must be
 released at least 10 us after TEST_EN rises, so that the line common mode has
 settled. The BIST range is the ring's codes up to 3.3 GHz (RING_MON up to 13 MHz).
 
+Test-mode run
+-------------
+
+The test-mode testbench (benches/test_mode.sp) runs the whole top cell on
+transistors, with the preamp, StrongARM and SR latch extracted, the burst gate, the
+ring, the divider and the logic's three boundary flip-flops as transistors, and the
+rest of the logic in Icarus through d_cosim (benches/logic_cosim.inc). The line is
+the package, the 10 nF coupling capacitors and 2 cm of 50 ohm board on each side,
+open at its far end. The operating point is computed with TEST_EN high and the ring
+held at its stopped levels, so the line starts settled as it is 10 us after
+TEST_EN, and BIST_RST_N is released at 4 ns. The run stops when BIST_DONE rises.
+The measurement reads the flags at that instant, the ring and RING_MON periods, the
+injected difference at every evaluating edge of the latch clock with the sign
+applied, and the sampling margin: the time from DOUT's last change after ARM falls
+to the CLK_DIV edge that samples it, over every check whose decision changed DOUT.
+
+At code 26 the ring runs at 2.24 GHz at tt, below the 2.5 GHz at which the channel
+bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. CI runs
+both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Ring (GHz)
+     - BIST_DONE, BIST_PASS
+     - Margin (ps, ring periods)
+     - RING_MON / ring
+     - Least input (mV)
+   * - tt, code 26, 2 cm
+     - 2.241
+     - 1, 1
+     - 1881, 4.22
+     - 256.0
+     - 9.98
+   * - ss_hot, code 26, 2 cm
+     - 1.385
+     - 1, 1
+     - 3015, 4.18
+     - 256.0
+     - 8.99
+   * - tt, code 27, 2 cm
+     - 2.529
+     - 1, 1
+     - 1639, 4.15
+     - 256.0
+     - 9.99
+   * - tt, code 28, 2 cm
+     - 4.297
+     - 1, 0
+     - none (no check changed DOUT in time)
+     - 256.0
+     - 9.96
+   * - tt, code 26, 10 cm
+     - 2.241
+     - 1, 1
+     - 1881, 4.22
+     - 256.0
+     - 9.98
+
+The rows at code 26 come from the CI run of `signoff run signoff/antslicer.toml`.
+The others come from `make test-mode-sweep` (codes 27 and 28 at tt) and
+`make test-mode-long-stub` (10 cm of stub at code 26), each run once, on the same
+netlists. At tt the highest passing code is 27, at 2.53 GHz, the last code of the
+self-test range; the channel bench is error-free at 2.5 GHz and makes 86 errors in
+205 decisions at 3.3 GHz (one run of the channel testbench with its pattern and
+clock at 3.3 GHz, made while designing; that deck is not kept). Code 28, at 4.3 GHz outside the range, fails with every
+decision unresolved in its evaluation phase, but the burst gate was not measured
+there, so the failure is not laid to the slicer alone.
+
+The 10 cm stub passes at code 26, and the injected difference at the evaluating
+edges is the same as with 2 cm, because the sign changes at E1 and the latch
+evaluates after E3, two CLK_DIV cycles (3.6 ns at 2.24 GHz) later, while the stub's
+round trip is 1.34 ns. At the top of the self-test range (1.2 ns a CLK_DIV cycle,
+2.4 ns from E1 to E3) a 10 cm stub leaves about 1 ns, which the 2 cm condition
+keeps as margin.
+
+A case in which BIST_PASS stays low because the slicer errs is not shown. At tt the
+channel errs only above the self-test range, and at ss_hot the one code of the
+range at which the channel errs (the top code, 2.64 GHz; a run of the channel
+testbench at 2.6 GHz, made the same way, gave 109 errors in 205 decisions) is where the burst gate itself passes two periods or none
+(see Burst gate). At that code BIST_PASS does read low, for the gate's sake. The
+injector legs 1 % apart each way at ss_cold and ff_cold were not run in test mode.
+Both items stand in signoff/pending.
+
 Logic
 -----
 

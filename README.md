@@ -10,27 +10,34 @@ clocked at 1.25 GHz, from 1.08 to 1.32 V and from -40 to 125 C.
 
 A self-test lets a production tester find the highest clock rate at which the slicer
 still decides correctly, with slow instruments only. In test mode a current-starved
-ring oscillator clocks the latch, switched rppd legs put 10 mV of either sign on the
-line, and a TSPC divider clocks the checking logic.
+ring oscillator clocks the latch one decision at a time through a burst gate,
+switched rppd legs put 10 mV of either sign on the line, and SystemVerilog logic on
+the ring clock divided by four checks 32 decisions against the signs applied.
 
 ```
  INP ─┬─ termination ─┬─ preamp ─── strongarm ─── sr_latch ──┬─► DOUT, DOUT_B
  INN ─┘      ▲        │    ▲           ▲                      │
           injector    └─ bias      clock_mux ◄── CLK          │
-             ▲ SIGN                    ▲ RING_CLK             │
-             │                         │                      │
-        (self-test logic) ◄── divider ◄┴── ring ◄── TEST_EN, COARSE, FINE
-                  ▲ CLK_DIV                                   │
-                  └────────────── DOUT ◄──────────────────────┘
+             ▲ SIGN                    ▲                      │
+             │                       burst ◄── ARM            │
+             │                         ▲ RING_CLK             │
+           bist (logic) ◄── divider ◄──┴── ring ◄── TEST_EN, COARSE, FINE
+             │    ▲ CLK_DIV                                    │
+             │    └──────────── DOUT (retimed) ◄───────────────┘
+             └─► BIST_DONE, BIST_PASS, RING_MON
 ```
 
-Every block is a SPICE subcircuit in cells/, on the kit's sg13_lv devices, rppd
-resistors and MIM capacitors. The preamp, the StrongARM latch and the SR latch are
-drawn in KLayout from the kit's PCells (layout/), and every bench simulates them
+Every analog block is a SPICE subcircuit in cells/, on the kit's sg13_lv devices,
+rppd resistors and MIM capacitors. The preamp, the StrongARM latch and the SR latch
+are drawn in KLayout from the kit's PCells (layout/), and every bench simulates them
 extracted. The other blocks stay schematics with estimated wire loads, and the top
 cell antslicer only wires the blocks and holds the estimated loads of the routes
-between them. The self-test logic is not built yet, so SIGN and CLK_DIV are ports of
-the top cell for now (see doc/self_test.rst).
+between them. The self-test logic is rtl/bist.sv, synthesised, placed and routed
+with the kit's standard cells by the stock OpenROAD flow (flow/). In the decks its
+three boundary flip-flops are the kit's cells as transistors (cells/bist.spice), and
+the rest of it is either the Icarus model of the logic through ngspice's d_cosim
+(the test-mode run) or its reset levels (every deck in normal mode, where
+BIST_RST_N is low). The datasheet is doc/datasheet.rst.
 
 ## Ports
 
@@ -41,9 +48,10 @@ the top cell for now (see doc/self_test.rst).
 | DOUT, DOUT_B | output | decision and its complement; DOUT is high when INP is above INN |
 | TEST_EN | input | high selects test mode |
 | COARSE1, COARSE0, FINE2, FINE1, FINE0 | input | ring code, static in a test |
-| SIGN | input | sign of the injected offset (the self-test logic drives it later) |
-| CLK_DIV | output | ring clock divided by four (the self-test logic's clock later) |
-| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V each; the comparator path is on VDDA, the ring and divider on VDDD |
+| BIST_RST_N | input | low holds the self-test logic in reset; released at least 10 us after TEST_EN rises |
+| BIST_DONE, BIST_PASS | output | static flags of the self-test |
+| RING_MON | output | ring clock divided by 256 |
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V each; the comparator path is on VDDA, the ring, burst gate, divider and logic on VDDD |
 
 ## Results
 
