@@ -78,7 +78,152 @@ Operating conditions
 Characteristics
 ---------------
 
-RESULTS
+The characteristics are the rows of the specification and of the project, from
+the run `signoff run signoff/antslicer.toml` of this release (CI, on a clean clone),
+unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+   * - CLK to DOUT delay at 10 mV, 0.75 V common mode (ps)
+     - at most 350
+     - 155.2
+     - 270.8
+     - 271.8
+     - 99.0
+     - extracted
+   * - wrong decisions of a 10 mV PRBS7 at 1.25 GHz, 205 decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - offset sigma, 50 fixed-seed mismatch samples (mV)
+     - at most 4
+     - 2.43
+     -
+     - 2.17
+     -
+     - extracted
+   * - input-referred noise, .noise estimate (mV rms)
+     - at most 1.0
+     - 0.176 (27 C), 0.225 (125 C)
+     -
+     -
+     -
+     - extracted
+   * - supply current at 1.25 GHz, test mode off (mA)
+     - at most 1.0
+     - 0.831
+     -
+     -
+     -
+     - extracted
+   * - ring frequency, lowest code (GHz)
+     - at most 0.6
+     - 0.359
+     - 0.226
+     - 0.243
+     - 0.551
+     - schematic
+   * - ring frequency, highest code (GHz)
+     - at least 2.5
+     - 4.28
+     - 2.64
+     - 2.60
+     - 6.62
+     - schematic
+   * - least overlap of adjacent coarse codes (%)
+     - at least 1
+     - 19.6
+     - 17.3
+     - 19.3
+     - 21.1
+     - schematic
+   * - model delay against the extracted channel, 2 to 100 mV (%)
+     - at most 15
+     - 2.68
+     - 2.29
+     - 2.88
+     - 3.75
+     - model and extracted
+   * - wrong decisions at 2.5 GHz (stretch)
+     - 0
+     - 0
+     -
+     -
+     -
+     - extracted
+   * - preamp gain (V/V)
+     - 3 to 5
+     - 3.96
+     - 3.05
+     - 4.06
+     - 4.90
+     - extracted
+   * - preamp bandwidth, latch load (GHz)
+     - at least 2
+     - 2.61
+     - 2.31
+     - 2.20
+     - 2.95
+     - extracted
+   * - clock mux delay (ps)
+     - at most 30
+     - 10.2
+     - 16.6
+     - 20.0
+     - 7.8
+     - schematic
+   * - injected offset from 10 mV x VDDA / 1.2 V (%)
+     - at most 2
+     - 0.04
+     - 0.10
+     - 0.01
+     - 0.09
+     - schematic
+   * - latch clock duty over every ring code (%)
+     - 45 to 55
+     - 43.1 to 47.3
+     - 42.5 to 47.3
+     - 47.1 to 53.2
+     - 43.5 to 47.2
+     - schematic, lower bound open
+   * - burst gate phases at the lowest and top self-test codes (%)
+     - 45 to 55
+     - 46.8 to 53.1
+     - 42.6 to 361.9
+     - none at the top code
+     - 46.4 to 53.2
+     - schematic, open at ss_hot and ss_cold
+   * - self-test at code 26: BIST_DONE and BIST_PASS
+     - both high
+     - high, high (2.24 GHz)
+     - high, high (1.39 GHz)
+     -
+     -
+     - extracted, logic in Icarus
+   * - self-test sampling margin at code 26 (ps)
+     - at least 0
+     - 1881
+     - 3015
+     -
+     -
+     - extracted, logic in Icarus
+
+The routed self-test logic has 0.044 ns of setup slack (slow corner, 1.08 V,
+125 C) and 0.073 ns of hold slack (fast corner, 1.32 V, -40 C) at a 1.2 ns CLK_DIV
+period with a 5 % derate, and no routing violation. Its Icarus testbench and reset
+test found no failure and no unknown output. Every open row stands in
+signoff/pending with its best figure and cause.
 
 Sensitivity
 -----------
@@ -91,8 +236,19 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.5 mV at tt, so 10 mV leaves 2.5 mV for the
-overdrive and the noise of a part at three sigma. SENSITIVITY
+1e-12). The offset has a sigma of 2.43 mV at tt (50 mismatch samples), so 10 mV
+leaves 2.7 mV for the overdrive and the noise of a part at three sigma.
+
+From the model at 1.25 GHz the overdrive Vod is 1.16, 0.82, 1.78 and 1.41 mV at
+tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so
+the slicer resolves |Vos| + 2.4 mV at tt and |Vos| + 2.9 mV at worst (ss_cold).
+With 10 mV at the pins the model gives an error probability below 1e-12 up to
+3.32 GHz at tt and 1.93 GHz at ss_hot for a part without offset, and up to
+1.85 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
+sigma (9.0 mV) does not reach 1e-12 at 10 mV at any rate, because its offset, the
+overdrive and seven sigma of noise add to 11.5 mV. The model's offset sigma is computed from the
+kit's matching coefficients (2.45 mV at tt, 3.00 mV at ss_hot); the mismatch run
+of the offset row is the binding figure.
 
 Self-test
 ---------
@@ -122,24 +278,37 @@ The procedure is:
    rate at which the slicer still decides correctly.
 
 The self-test range is the ring's codes up to 3.3 GHz (RING_MON up to 13 MHz);
-above it the logic is not timed. SELFTEST
+above it the logic is not timed.
+
+The test-mode run of the whole top cell on transistors, with the logic in Icarus
+and a 2 cm open stub, passes at code 26 at tt (2.24 GHz) and at ss_hot
+(1.39 GHz), with DOUT settled 1881 and 3015 ps ahead of its sampling edge and
+RING_MON at 256.0 ring periods. At tt the highest passing code is 27 (2.53 GHz),
+and code 28 (4.3 GHz, outside the range) fails; the channel testbench is
+error-free at 2.5 GHz and errs at 3.3 GHz at tt. At the top code at ss_hot and
+ss_cold (2.6 GHz) the burst gate does not yet pass exactly one period, so codes
+above 1.6 GHz at slow silicon must not be used for the test in this release
+(doc/self_test.rst).
 
 Curves
 ------
 
+The pictures are generated by doc/plots.py (`make datasheet`) from the run folders
+of a whole run, here the CI run of this release.
+
 .. figure:: datasheet_delay.png
 
    CLK to DOUT delay against the input difference at the pins, extracted channel
-   and model, at the four corners (run: RUN).
+   and model, at the four corners (run: the CI run of this release).
 
 .. figure:: datasheet_error.png
 
    Error probability at 10 mV against the clock rate, model, for a part without
-   offset and a part at three sigma of offset (run: RUN).
+   offset and a part at three sigma of offset (run: the CI run of this release).
 
 .. figure:: datasheet_ring.png
 
-   Ring frequency against code at the four corners, schematic ring (run: RUN).
+   Ring frequency against code at the four corners, schematic ring (run: the CI run of this release).
 
 Layout
 ------

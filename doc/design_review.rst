@@ -72,7 +72,7 @@ is named.
        at the ring's top code at every corner.
      - divider bench at the top code; flow slack rows
      - divider counts at the top code at every corner and crossing; the routed logic
-       has SETUP and HOLD ns of setup and hold slack at 1.2 ns and no routing
+       has 0.044 ns of setup and 0.073 ns of hold slack at 1.2 ns and no routing
        violation
    * - 6
      - The preamplifier tail had about 0.13 V at ss_cold with an L = 0.5 um pair.
@@ -180,8 +180,8 @@ is named.
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - met: a run takes TMRUN minutes of one core; CI runs code 26 at tt and at
-       ss_hot
+     - met: a run took 12 to 16 minutes of one core in CI, which runs code 26 at tt
+       and at ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
        which stand for the routes between cells, so the extracted delay would read

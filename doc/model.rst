@@ -174,8 +174,8 @@ the testbench exit non-zero, so the row fails.
 Results
 -------
 
-The figures below come from `signoff sim signoff/antslicer.toml model --corner C`
-at each of the four corners, in this release. The parameters are the block decks'
+The figures below come from the CI run of `signoff run signoff/antslicer.toml` of
+this release, at each of the four corners. The parameters are the block decks'
 figures (extracted preamp, StrongARM and SR latch), the delays and clock rates are
 the model's, and the simulated delays are the extracted channel's.
 
@@ -268,15 +268,15 @@ the model's, and the simulated delays are the extracted channel's.
      - 1.22
      - 3.31
    * - delay error, worst of 2 to 100 mV (%)
-     - 1.51
-     - 1.18
-     - 3.53
-     - 1.62
+     - 2.68
+     - 2.29
+     - 2.88
+     - 3.75
    * - testbench run time (core s)
-     - 119
-     - 124
-     - 119
-     - 107
+     - 164
+     - 180
+     - 164
+     - 152
 
 The compared sweep, as simulated / model (ps):
 
@@ -289,39 +289,39 @@ The compared sweep, as simulated / model (ps):
      - ss_cold
      - ff_cold
    * - 2
-     - 197.5 / 198.5
-     - 349.8 / 347.6
-     - 409.0 / 406.6
-     - 129.7 / 127.7
+     - 202.0 / 198.5
+     - 351.6 / 347.6
+     - 410.9 / 406.6
+     - 132.7 / 127.7
    * - 5
-     - 170.3 / 169.4
-     - 299.4 / 298.8
-     - 317.0 / 320.0
-     - 106.7 / 107.7
+     - 174.1 / 169.4
+     - 305.8 / 298.8
+     - 319.6 / 320.0
+     - 109.2 / 107.7
    * - 10
-     - 152.8 / 153.6
-     - 265.5 / 266.1
-     - 268.4 / 269.9
-     - 97.5 / 98.1
+     - 155.2 / 153.6
+     - 269.9 / 266.1
+     - 271.1 / 269.9
+     - 99.0 / 98.1
    * - 20
-     - 137.6 / 139.7
-     - 235.8 / 236.2
-     - 238.3 / 234.1
-     - 89.2 / 90.1
+     - 139.0 / 139.7
+     - 238.0 / 236.2
+     - 241.0 / 234.1
+     - 90.0 / 90.1
    * - 50
-     - 124.6 / 124.9
-     - 208.7 / 206.3
-     - 220.1 / 217.6
-     - 82.0 / 82.3
+     - 126.0 / 124.9
+     - 211.0 / 206.3
+     - 222.8 / 217.6
+     - 82.9 / 82.3
    * - 100
-     - 118.8 / 119.2
-     - 197.4 / 197.3
-     - 209.6 / 217.0
-     - 78.7 / 79.9
+     - 120.2 / 119.2
+     - 199.7 / 197.3
+     - 212.3 / 217.0
+     - 79.5 / 79.9
 
-The row is met at every corner, with the largest error (3.5 %) at 100 mV at
-ss_cold. Each run of the testbench takes about 2 minutes of one core, most of it in
-the latch deck (about 1 minute) and the compared sweep (about 1 minute).
+The row is met at every corner, with the largest error (3.8 %) at 2 mV at
+ff_cold. Each run of the testbench took 2.5 to 3 minutes of one core in CI, most
+of it in the latch deck and the compared sweep, about half each.
 
 At 10 mV the part with zero offset keeps below 1e-12 up to 1.9 GHz at the slow
 corners, above the 1.25 GHz of the specification. V_req at 1.25 GHz is mostly the

@@ -67,14 +67,14 @@ def delay_plot(spec, output):
 
 
 def error_plot(spec, output):
-    rates = np.linspace(0.5e9, 4e9, 141)
+    rates = np.linspace(0.5e9, 6e9, 221)
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    for corner in CORNERS:
+    for number, corner in enumerate(CORNERS):
         model = model_of(run_log(spec, "model", corner, "command.log"))
         for offset, style in ((0.0, "-"), (3 * model.offset_sigma, ":")):
             probability = [model.error_probability(rate, 10e-3, offset) for rate in rates]
             label = f"{corner}" if offset == 0 else f"{corner}, 3 sigma offset"
-            axes.semilogy(rates / 1e9, np.clip(probability, 1e-30, 1), style, label=label)
+            axes.semilogy(rates / 1e9, np.clip(probability, 1e-30, 1), style, color=f"C{number}", label=label)
     axes.axhline(slicer.ERROR_TARGET, color="black", linewidth=0.8)
     axes.set_ylim(1e-30, 2)
     axes.set_xlabel("clock rate (GHz)")

@@ -55,39 +55,40 @@ BIST_RST_N is low). The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The figures below come from the run `signoff run signoff/antslicer.toml` of this
-release, at the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 125 C), ss_cold (1.08 V,
--40 C) and ff_cold (1.32 V, -40 C). In every bench the preamp, StrongARM and SR
-latch are their extracted layouts (capacitance only), and the termination,
-injector, bias, clock mux, ring and divider are schematics with estimated wire
-loads. signoff prints such a row as met "on the schematic", because not every block
-of the deck is drawn. The model row compares the Python model, built from its own
-block decks at each corner, with the extracted channel (doc/model.rst). Its
-figures come from `signoff sim signoff/antslicer.toml model --corner C` at each
-corner, not from a whole `signoff run`. A figure
-that misses its limit is listed in signoff/pending.
+The figures below come from the CI run of this release (`signoff run
+signoff/antslicer.toml` on a clean clone), at the corners tt (1.2 V, 27 C), ss_hot
+(1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every bench
+the preamp, StrongARM and SR latch are their extracted layouts (capacitance only),
+and the termination, injector, bias, clock mux, ring, burst gate and divider are
+schematics with estimated wire loads. signoff prints such a row as met "on the
+schematic", because not every block of the deck is drawn. The model row compares
+the Python model, built from its own block decks at each corner, with the
+extracted channel (doc/model.rst). A figure that misses its limit is listed in
+signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay, clock to DOUT (ps) | at most 350 | 153.0 | 266.2 | 269.1 | 97.5 | met, core cells extracted |
+| delay, clock to DOUT (ps) | at most 350 | 155.2 | 270.8 | 271.8 | 99.0 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.47 | | 2.28 | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.43 | | 2.17 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
-| supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.830 | | | | met |
+| supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
 | ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.62 | met |
 | ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
-| model delay against extraction, 2 to 100 mV (%) | at most 15 | 1.51 | 1.18 | 3.53 | 1.62 | met |
-| logic bench, reset test, slack, routing | | | | | | not built yet |
+| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.68 | 2.29 | 2.88 | 3.75 | met |
+| logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | met, Icarus |
+| setup and hold slack at 1.2 ns, 5 % derate (ns) | at least 0 | 0.044 (slow), 0.073 (fast) | | | | met, routed |
+| routing violations | 0 | 0 | | | | met |
 
 The project's own rows, from the design review:
 
 | row | bound | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| clock mux delay (ps) | at most 30 | 9.8 | 16.0 | 18.8 | 7.6 | met |
-| held output from its rail (% of VDDA) | at most 10 | 4.9 | 4.7 | 5.0 | 5.8 | met |
+| clock mux delay (ps) | at most 30 | 10.2 | 16.6 | 20.0 | 7.8 | met |
+| held output from its rail (% of VDDA) | at most 10 | 4.9 | 4.7 | 5.0 | 5.7 | met |
 | input at the channel's sampling instants (mV) | 9.5 to 10.5 | 9.93 to 10.06 | 9.92 to 10.06 | 9.92 to 10.06 | 9.93 to 10.06 | met |
 | input at the delay bench's sampling instants (mV) | 9.9 to 10.1 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.02 | met |
 | injected offset, both signs (mV) | 9.5 to 10.5 at tt | 10.004 | | | | met |
@@ -102,8 +103,24 @@ The project's own rows, from the design review:
 | ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
 | top code, 20 mismatch samples: frequency (GHz) | at least 2.5 | | | 2.55 | | met |
 | top code, 20 mismatch samples: latch clock and divider | no miss | | | 9 and 4 samples fail | | open |
+| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 46.8 to 53.1 | 42.6 to 361.9 | no full phase at the top code | 46.4 to 53.2 | open at ss_hot and ss_cold |
+| burst gate extra and missing phases, ten ARM falls a code | 0 | 0, 0 | 20, 4 | 20, 30 | 0, 0 | open at ss_hot and ss_cold |
+| self-test at code 26, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.24 GHz) | high, high (1.39 GHz) | | | met |
+| self-test sampling margin (ps) | at least 0 | 1881 | 3015 | | | met |
+| RING_MON period over the ring period | 255 to 257 | 256.0 | 256.0 | | | met |
+| injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.99 | | | met |
 
-The open rows stand in signoff/pending with their causes and the attempts made.
+The open rows stand in signoff/pending with their causes and the attempts made. The
+pending list also holds two parts of the self-test not shown: a case where
+BIST_PASS stays low because the slicer errs (at tt no code of the self-test range
+reaches the rate at which the channel errs, and at ss_hot the one code that does is
+where the burst gate fails), and the test-mode run with mismatched injector legs at
+ss_cold and ff_cold. Five planted faults are caught in CI: two circuit slips whose rows fail (short
+strips in the undrawn injector, caught by injected_positive_law, and the preamp
+loads drawn at half their length, caught by preamp_gain, which also moves the
+model's gain), two StrongARM slips caught by its LVS (an uncrossed pair in its
+layout and a diode-connected cross pair in its schematic), and a compare against
+the previous sign in the logic, caught by the logic bench.
 
 The drawn cells each have a configuration of kind analog with one row on the cell
 alone, from `signoff run signoff/CELL.toml` of this release on the extracted layout.
@@ -123,8 +140,10 @@ recorded in doc/crossings.rst.
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and
-Netgen, Python 3 with numpy, scipy, matplotlib, pytest and klayout, and the
+The project needs ngspice 45 with Icarus Verilog's libvvp bridge (ivlng) for
+d_cosim, Icarus Verilog, Yosys and OpenROAD with the OpenROAD flow scripts in
+$FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, KLayout, Magic and Netgen, Python 3
+with numpy, scipy, matplotlib, pytest and klayout, and the
 `signoff` command, which judges every figure against the specification. Only a run
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
@@ -133,6 +152,9 @@ failing item stands in signoff/pending.
     make layout     # the drawn cells' GDS under build/gds
     make test       # unit tests, the layout rule check, then signoff run on every configuration
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
+    make logic      # the self-test logic's testbench in Icarus (make reset-test, make flow)
+    make datasheet  # the datasheet's curves, from the last whole run
+    make test-mode-sweep test-mode-long-stub  # self-test runs outside CI, recorded in doc/self_test.rst
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
@@ -147,6 +169,8 @@ one core a corner. .ci/run installs what CI needs and calls `make test`.
 | layout/ | a KLayout script a drawn cell, the rule check (rules.py) and the snapshot script |
 | benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns) and crossings.toml (the crossing corners) |
 | model/ | the Python model of delay and error probability, its command testbench (bench.py) and its ngspice decks (model/decks) |
-| tests/ | unit tests of the measurements, the model and the rule check, the generated line patterns (tests/cases) and planted faults (tests/faults) |
+| rtl/ | the self-test logic, rtl/bist.sv |
+| flow/ | the OpenROAD flow script, its configuration and constraints |
+| tests/ | unit tests of the measurements, the model and the rule check, the logic's Icarus testbenches (tests/logic), the generated line patterns (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the limits of the specification, the configuration, one configuration a drawn cell, and the pending list |
-| doc/ | design review, design failures, crossings, self-test, layout pictures |
+| doc/ | datasheet, design review, design failures, crossings, self-test, model, layout pictures and the datasheet's curves with their script (plots.py) |
