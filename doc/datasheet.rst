@@ -241,7 +241,7 @@ leaves 2.7 mV for the overdrive and the noise of a part at three sigma.
 
 From the model at 1.25 GHz the overdrive Vod is 1.16, 0.82, 1.78 and 1.41 mV at
 tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so
-the slicer resolves |Vos| + 2.4 mV at tt and |Vos| + 2.9 mV at worst (ss_cold).
+the slicer resolves ``|Vos| + 2.4 mV`` at tt and ``|Vos| + 2.9 mV`` at worst (ss_cold).
 With 10 mV at the pins the model gives an error probability below 1e-12 up to
 3.32 GHz at tt and 1.93 GHz at ss_hot for a part without offset, and up to
 1.85 GHz at tt for a part at three sigma of offset. At ss_hot a part at three

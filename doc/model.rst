@@ -165,7 +165,7 @@ the pins, the clock through 50 ohm in mid bit. The difference steps through 2, 5
 two bits of each step the delay is CLK to the DOUT edge through half VDDA, and the
 worse of the rising and the falling edge is compared. Nothing of the model is
 taken from this sweep. model.delay_error_pct is the largest
-|model - simulated| / simulated over the six differences.
+``|model - simulated| / simulated`` over the six differences.
 
 A simulation that fails, a figure that is missing or not a number, a record that
 cannot be read, or a bit of the compared sweep that DOUT does not follow, makes
