@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub test-mode-legs unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -65,6 +65,10 @@ test-mode-sweep: layout cosim
 # a 10 cm open stub at the passing code
 test-mode-long-stub: layout cosim
 	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=26 --at stub_cm=10 --out build/signoff/test_mode_stub
+
+# the injector's source and sink legs 1 % apart each way, at ss_cold and ff_cold
+test-mode-legs: layout cosim
+	sh benches/injector_legs.sh
 
 # the logic's core for d_cosim, which every deck of the top cell loads
 cosim: build/cosim/bist_cosim.vvp

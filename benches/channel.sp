@@ -48,7 +48,8 @@ alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "emf_mv = $&emf_mv"
 save v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
-tran 2p 171n
+* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
+tran 2p 171n 0 5p
 wrdata channel.txt v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
 .endc
 .end

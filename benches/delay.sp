@@ -49,7 +49,8 @@ set minus = "$&other"
 alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "emf_mv = $&emf_mv"
-tran 1p 18.3n
+* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
+tran 1p 18.3n 0 5p
 wrdata delay.txt v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(hold) v(inp) v(inn)
 .endc
 .end

@@ -30,7 +30,8 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
 save xdut.ring_clk xdut.clk_div vddd
-tran 1p 24n
+* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
+tran 1p 24n 0 5p
 wrdata divider.txt v(xdut.ring_clk) v(xdut.clk_div) v(vddd)
 .endc
 .end

@@ -13,13 +13,13 @@ class MeasureError(Exception):
     pass
 
 
-def load(path, columns):
+def load(path, columns, least_rows=10):
     """wrdata writes a time column before every vector; keep one time and the values."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 * len(columns) or data.shape[0] < 10:
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < least_rows:
         raise MeasureError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
                            f"expected {2 * len(columns)} columns for {columns}")
     if not np.all(np.isfinite(data)):
@@ -333,9 +333,9 @@ def test_mode(path, start):
             polarity = 1.0 if sample(time, waves["sign"], evaluation[0]) > logic / 2 else -1.0
             inputs.append(polarity * float(sample(time, difference, evaluation[0])))
 
-    # The run stops as BIST_DONE crosses half VDDD. BIST_PASS leaves the same register
-    # edge through the same bridge, so a high flag is then at the same level, and a
-    # quarter of VDDD tells it from a low one.
+    # The run stops as BIST_DONE crosses 0.5 V, 38 to 46 % of VDDD. BIST_PASS leaves the
+    # same register edge through the same bridge, so a high flag is then at the same
+    # level, and a quarter of VDDD tells it from a low one.
     done = waves["bist_done"][-1] > logic / 4
     passed = waves["bist_pass"][-1] > logic / 4
     figures = {"done": int(done),
@@ -344,7 +344,8 @@ def test_mode(path, start):
                "changed_checks": len(margins),
                "ring_ghz": 1e-9 / ring_period,
                "ring_mon_ratio": ratio,
-               "min_input_mv": 1e3 * min(inputs) if inputs else 0.0}
+               "min_input_mv": 1e3 * min(inputs) if inputs else 0.0,
+               "line_cm_mv": 1e3 * float(np.median((waves["inp"] + waves["inn"])[time > start])) / 2}
 
     # a slicer that never resolves within the evaluation phase leaves no margin to print
     if margins:

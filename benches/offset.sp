@@ -34,8 +34,8 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 .control
 save v(dout) v(dout_b) v(inp) v(inn)
 
-* each trial starts from the operating point, decides three times and keeps the last
-* decision; scalars live in shell variables because every tran opens a new plot
+* each trial starts from the operating point, decides twice and keeps the second
+* decision, which follows one of the same input as in a run of equal bits; scalars live in shell variables because every tran opens a new plot
 set low = -0.02
 set high = 0.02
 set pins = 0
@@ -48,7 +48,7 @@ repeat 7
   alter vtrialp dc = $&trial
   let opposite = -trial
   alter vtrialn dc = $&opposite
-  tran 5p 2.5n
+  tran 5p 1.7n
   let last = length(v(dout)) - 1
   let decide = v(dout)[last] - v(dout_b)[last]
   let seen = 1e3 * (v(inp)[last] - v(inn)[last])

@@ -24,7 +24,7 @@ rclk clk_src clk 50
 
 * the ring with the clock mux into the StrongARM, and the divider
 * In the top cell the burst gate sits between the ring and the mux, and its input
-* loads RING_CLK with 28 um of gates against the mux's 18 um. The mux is driven
+* loads RING_CLK with 13 um of gates against the mux's 18 um. The mux is driven
 * from RING_CLK here, so that the latch clock shows every ring cycle; the burst
 * testbench runs the real path at the lowest and the top code.
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd_ring 0 ring

@@ -1,128 +1,136 @@
 .subckt burst ring_clk arm burst_clk vddd vss
 
-* inverted clock
-xmkbp ckb ring_clk vddd vddd sg13_lv_pmos w=6u l=0.13u
-xmkbn ckb ring_clk vss vss sg13_lv_nmos w=3u l=0.13u
+* Single-decision gate: burst_clk = en and (not ck or h), one AOI gate on the
+* local clock ck, which follows ring_clk, inverted by the clock mux into the latch
+* clock, so a passed latch clock phase starts at a falling edge of the ring clock.
+* en rises while ck is high and h while it is low one period later, so burst_clk
+* follows ck for exactly one period and is then held high. ARM's fall reaches en
+* through two flip-flops, s1 and s2 then s3 and s4; its rise forces en low at
+* once. ARM must then stay high for three ring periods, so that the retiming has
+* followed it before it falls again; the logic holds it high for three CLK_DIV
+* cycles, twelve ring periods. The latch clock rises 0.9 to 1.8 ring periods after
+* ARM, hundreds of picoseconds after the CLK_DIV edge that samples DOUT.
+* Every stage is a static clocked-inverter latch open on one phase of p and ck,
+* whose input settled half a period before it opens. The two stages that drive
+* the output gate open on the edges nearest to it, s4 on ck and s7 on ckb, so each
+* has half a ring period less two gate delays (about 180 ps at the top code on
+* slow silicon).
 
-* static master-slave flip-flops with clocked keepers, so a stopped ring leaves
-* every node driven. All but the hold flop take the fall of ring_clk.
+* local clocks: ring_clk drives one inverter alone, and ck, in phase with it,
+* drives the output gate with sharp edges. The two inverters lengthen ck's low
+* phase by about 5 % of the period at the top code on slow silicon, against the
+* mux's and the latch clock's slower rise after a short phase there.
+xmap p ring_clk vddd vddd sg13_lv_pmos w=9u l=0.13u ng=2      ; 13 um on ring_clk, less than the mux's 18 um it replaces
+xman p ring_clk vss vss sg13_lv_nmos w=3.75u l=0.13u          ; weak, so p falls late and ck rises late
+xmbp ck p vddd vddd sg13_lv_pmos w=11u l=0.13u ng=2           ; ck: the output gate and the latches' second phase, 33 um
+xmbn ck p vss vss sg13_lv_nmos w=6.5u l=0.13u ng=2            ; strong, so ck falls early
+xmfp ckb ck vddd vddd sg13_lv_pmos w=2u l=0.13u               ; opens s7 a gate after ck falls
+xmfn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u
 
-* retiming of arm, two stages
-xm1mtn arm ring_clk m1 vss sg13_lv_nmos w=1u l=0.13u
-xm1mtp arm ckb m1 vddd sg13_lv_pmos w=1u l=0.13u
-xm1mip mb1 m1 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm1min mb1 m1 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm1mkp1 m1k mb1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm1mkp2 m1 ring_clk m1k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm1mkn2 m1 ckb m1j vss sg13_lv_nmos w=0.3u l=0.13u
-xm1mkn1 m1j mb1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm1stn mb1 ckb s1 vss sg13_lv_nmos w=1u l=0.13u
-xm1stp mb1 ring_clk s1 vddd sg13_lv_pmos w=1u l=0.13u
-xm1sip q1 s1 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm1sin q1 s1 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm1skp1 s1k q1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm1skp2 s1 ckb s1k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm1skn2 s1 ring_clk s1j vss sg13_lv_nmos w=0.3u l=0.13u
-xm1skn1 s1j q1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* arm, inverted and buffered from the pin
+xmip armb arm vddd vddd sg13_lv_pmos w=2u l=0.13u             ; drives s1, s4's stack and its set, 9 um
+xmin armb arm vss vss sg13_lv_nmos w=1u l=0.13u
 
-xm2mtn q1 ring_clk m2 vss sg13_lv_nmos w=1u l=0.13u
-xm2mtp q1 ckb m2 vddd sg13_lv_pmos w=1u l=0.13u
-xm2mip mb2 m2 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm2min mb2 m2 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm2mkp1 m2k mb2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm2mkp2 m2 ring_clk m2k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm2mkn2 m2 ckb m2j vss sg13_lv_nmos w=0.3u l=0.13u
-xm2mkn1 m2j mb2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm2stn mb2 ckb s2 vss sg13_lv_nmos w=1u l=0.13u
-xm2stp mb2 ring_clk s2 vddd sg13_lv_pmos w=1u l=0.13u
-xm2sip q2 s2 vddd vddd sg13_lv_pmos w=2u l=0.13u              ; drives flop 3, the enable and the hold
-xm2sin q2 s2 vss vss sg13_lv_nmos w=1u l=0.13u
-xm2skp1 s2k q2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm2skp2 s2 ckb s2k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm2skn2 s2 ring_clk s2j vss sg13_lv_nmos w=0.3u l=0.13u
-xm2skn1 s2j q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* s1, open while p is high: first retiming flip-flop, master
+xm1dp m1p armb vddd vddd sg13_lv_pmos w=2u l=0.13u
+xm1cp m1 ck m1p vddd sg13_lv_pmos w=2u l=0.13u
+xm1cn m1 p m1n vss sg13_lv_nmos w=1u l=0.13u
+xm1dn m1n armb vss vss sg13_lv_nmos w=1u l=0.13u
+xm1qp q1 m1 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xm1qn q1 m1 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xm1kp1 m1kp q1 vddd vddd sg13_lv_pmos w=0.5u l=0.13u         ; keeper, clocked off while open
+xm1kp2 m1 p m1kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm1kn2 m1 ck m1kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm1kn1 m1kn q1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* arm delayed by one and two more ring periods
-xm3mtn q2 ring_clk m3 vss sg13_lv_nmos w=1u l=0.13u
-xm3mtp q2 ckb m3 vddd sg13_lv_pmos w=1u l=0.13u
-xm3mip mb3 m3 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm3min mb3 m3 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm3mkp1 m3k mb3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm3mkp2 m3 ring_clk m3k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm3mkn2 m3 ckb m3j vss sg13_lv_nmos w=0.3u l=0.13u
-xm3mkn1 m3j mb3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm3stn mb3 ckb s3 vss sg13_lv_nmos w=1u l=0.13u
-xm3stp mb3 ring_clk s3 vddd sg13_lv_pmos w=1u l=0.13u
-xm3sip q3 s3 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm3sin q3 s3 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm3skp1 s3k q3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm3skp2 s3 ckb s3k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm3skn2 s3 ring_clk s3j vss sg13_lv_nmos w=0.3u l=0.13u
-xm3skn1 s3j q3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* s2, open while p is low: first retiming flip-flop, slave
+xm2dp m2p q1 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xm2cp m2 p m2p vddd sg13_lv_pmos w=2u l=0.13u
+xm2cn m2 ck m2n vss sg13_lv_nmos w=1u l=0.13u
+xm2dn m2n q1 vss vss sg13_lv_nmos w=1u l=0.13u
+xm2qp q2 m2 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xm2qn q2 m2 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xm2kp1 m2kp q2 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm2kp2 m2 ck m2kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm2kn2 m2 p m2kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm2kn1 m2kn q2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-xm4mtn q3 ring_clk m4 vss sg13_lv_nmos w=1u l=0.13u
-xm4mtp q3 ckb m4 vddd sg13_lv_pmos w=1u l=0.13u
-xm4mip mb4 m4 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm4min mb4 m4 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm4mkp1 m4k mb4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm4mkp2 m4 ring_clk m4k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm4mkn2 m4 ckb m4j vss sg13_lv_nmos w=0.3u l=0.13u
-xm4mkn1 m4j mb4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xm4stn mb4 ckb s4 vss sg13_lv_nmos w=1u l=0.13u
-xm4stp mb4 ring_clk s4 vddd sg13_lv_pmos w=1u l=0.13u
-xm4sip q4 s4 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xm4sin q4 s4 vss vss sg13_lv_nmos w=0.75u l=0.13u
-xm4skp1 s4k q4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xm4skp2 s4 ckb s4k vddd sg13_lv_pmos w=0.3u l=0.13u
-xm4skn2 s4 ring_clk s4j vss sg13_lv_nmos w=0.3u l=0.13u
-xm4skn1 s4j q4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* s3, open while p is high: second retiming flip-flop, master
+xm3dp m3p q2 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xm3cp m3 ck m3p vddd sg13_lv_pmos w=2u l=0.13u
+xm3cn m3 p m3n vss sg13_lv_nmos w=1u l=0.13u
+xm3dn m3n q2 vss vss sg13_lv_nmos w=1u l=0.13u
+xm3qp q3 m3 vddd vddd sg13_lv_pmos w=3u l=0.13u               ; drives s4's 4u / 3u pair
+xm3qn q3 m3 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm3kp1 m3kp q3 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm3kp2 m3 p m3kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm3kn2 m3 ck m3kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm3kn1 m3kn q3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* hold flop on the rise of ring_clk, from the inverted output of flop 3
-xmhmtn s3 ckb mh vss sg13_lv_nmos w=1u l=0.13u
-xmhmtp s3 ring_clk mh vddd sg13_lv_pmos w=1u l=0.13u
-xmhmip mbh mh vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmhmin mbh mh vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmhmkp1 mhk mbh vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xmhmkp2 mh ckb mhk vddd sg13_lv_pmos w=0.3u l=0.13u
-xmhmkn2 mh ring_clk mhj vss sg13_lv_nmos w=0.3u l=0.13u
-xmhmkn1 mhj mbh vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmhstn mbh ring_clk sh vss sg13_lv_nmos w=1u l=0.13u
-xmhstp mbh ckb sh vddd sg13_lv_pmos w=1u l=0.13u
-xmhsip qh sh vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmhsin qh sh vss vss sg13_lv_nmos w=0.75u l=0.13u
-xmhskp1 shk qh vddd vddd sg13_lv_pmos w=0.3u l=0.13u
-xmhskp2 sh ring_clk shk vddd sg13_lv_pmos w=0.3u l=0.13u
-xmhskn2 sh ckb shj vss sg13_lv_nmos w=0.3u l=0.13u
-xmhskn1 shj qh vss vss sg13_lv_nmos w=0.3u l=0.13u
+* s4, open while ck is high: second retiming flip-flop, slave
+* m4 is enb and drives the output gate. Its nmos opens on ck itself, the output
+* gate's clock, so en rises one gate delay after ck rises. armb cuts the stack
+* and sets m4 while ARM is high.
+xm4dp m4p q3 vddd vddd sg13_lv_pmos w=3u l=0.13u
+xm4cp m4 p m4p vddd sg13_lv_pmos w=3u l=0.13u
+xm4cn m4 ck m4n vss sg13_lv_nmos w=4u l=0.13u                ; three in series pull the 16 um of enb down fast
+xm4dn m4n q3 m4a vss sg13_lv_nmos w=4u l=0.13u
+xm4an m4a armb vss vss sg13_lv_nmos w=4u l=0.13u
+xm4ap m4 armb vddd vddd sg13_lv_pmos w=1.5u l=0.13u           ; set while ARM is high
+xm4qp en m4 vddd vddd sg13_lv_pmos w=2u l=0.13u               ; drives s5 and the keeper
+xm4qn en m4 vss vss sg13_lv_nmos w=1u l=0.13u
+xm4kp1 m4kp en vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm4kp2 m4 ck m4kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm4kn2 m4 p m4kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm4kn1 m4kn en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* hold, low once the hold flop is set while arm is retimed low
-xmq2np q2n q2 vddd vddd sg13_lv_pmos w=1u l=0.13u
-xmq2nn q2n q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmhbp1 holdb qh vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmhbp2 holdb q2n vddd vddd sg13_lv_pmos w=1.5u l=0.13u
-xmhbn1 holdb qh hbj vss sg13_lv_nmos w=3u l=0.13u
-xmhbn2 hbj q2n vss vss sg13_lv_nmos w=3u l=0.13u
+* s5 to s7: en delayed by one period into hb = m7, which falls while ck is low
+xm5dp m5p en vddd vddd sg13_lv_pmos w=2u l=0.13u
+xm5cp m5 ck m5p vddd sg13_lv_pmos w=2u l=0.13u
+xm5cn m5 p m5n vss sg13_lv_nmos w=1u l=0.13u
+xm5dn m5n en vss vss sg13_lv_nmos w=1u l=0.13u
+xm5qp q5 m5 vddd vddd sg13_lv_pmos w=1.5u l=0.13u
+xm5qn q5 m5 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xm5kp1 m5kp q5 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm5kp2 m5 p m5kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm5kn2 m5 ck m5kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm5kn1 m5kn q5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* enable, high from the fall of ring_clk after retiming for two ring periods
-* It must settle within the half period before the next rise, which the top code
-* misses at ss_hot and ss_cold (2.6 GHz, ring_clk low for about 178 ps).
-xmenp1 enj q2 vddd vddd sg13_lv_pmos w=2u l=0.13u
-xmenp2 en s4 enj vddd sg13_lv_pmos w=2u l=0.13u
-xmenn1 en q2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmenn2 en s4 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm6dp m6p q5 vddd vddd sg13_lv_pmos w=2u l=0.13u
+xm6cp m6 p m6p vddd sg13_lv_pmos w=2u l=0.13u
+xm6cn m6 ck m6n vss sg13_lv_nmos w=1u l=0.13u
+xm6dn m6n q5 vss vss sg13_lv_nmos w=1u l=0.13u
+xm6qp q6 m6 vddd vddd sg13_lv_pmos w=3u l=0.13u               ; drives s7's 3u / 3u pair
+xm6qn q6 m6 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xm6kp1 m6kp q6 vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm6kp2 m6 ck m6kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm6kn2 m6 p m6kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm6kn1 m6kn q6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* clock gate, two stages for both edges
-xmxp1 x ring_clk vddd vddd sg13_lv_pmos w=3u l=0.13u
-xmxp2 x en vddd vddd sg13_lv_pmos w=3u l=0.13u
-xmxn1 x ring_clk xj vss sg13_lv_nmos w=3u l=0.13u       ; ring input next to the output
-xmxn2 xj en vss vss sg13_lv_nmos w=3u l=0.13u
-xmop burst_clk x vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2     ; drives the mux's 12u / 6u ring inverter
-xmon1 burst_clk x oj vss sg13_lv_nmos w=8u l=0.13u ng=2
-xmon2 oj holdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
-xmohp burst_clk holdb vddd vddd sg13_lv_pmos w=2u l=0.13u      ; holds burst_clk high after the burst
+xm7dp m7p q6 vddd vddd sg13_lv_pmos w=3u l=0.13u
+xm7cp m7 ck m7p vddd sg13_lv_pmos w=3u l=0.13u
+xm7cn m7 ckb m7n vss sg13_lv_nmos w=3u l=0.13u                 ; m7 is hb and drives the output gate, 8 um
+xm7dn m7n q6 vss vss sg13_lv_nmos w=3u l=0.13u
+xm7qp h m7 vddd vddd sg13_lv_pmos w=1u l=0.13u                ; for the keeper alone
+xm7qn h m7 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm7kp1 m7kp h vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+xm7kp2 m7 p m7kp vddd sg13_lv_pmos w=0.5u l=0.13u
+xm7kn2 m7 ck m7kn vss sg13_lv_nmos w=0.3u l=0.13u
+xm7kn1 m7kn h vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* output gate: burst_clk = not (enb or (ck and hb))
+* enb's pmos sits next to the output, so the node between the pmos pairs is
+* charged through ck's pmos every period and the first passed phase starts as
+* fast as the held one.
+xmon1 burst_clk ck onj vss sg13_lv_nmos w=5u l=0.13u ng=2    ; ck next to the output
+xmon2 onj m7 vss vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmon3 burst_clk m4 vss vss sg13_lv_nmos w=1u l=0.13u          ; ARM's rise only
+xmop1 burst_clk m4 opj vddd sg13_lv_pmos w=14u l=0.13u ng=2
+xmop2 opj ck vddd vddd sg13_lv_pmos w=14u l=0.13u ng=2        ; near three times the nmos, drives the mux's 12u / 6u ring inverter
+xmop3 opj m7 vddd vddd sg13_lv_pmos w=1u l=0.13u              ; holds burst_clk high once hb falls
 
 * wire loads
-xcw1 ckb vss cparasitic c=1f
-xcw2 x vss cparasitic c=1f
-xcw3 burst_clk vss cparasitic c=2f                          ; estimated route to the mux
+xcw1 p vss cparasitic c=2f                                    ; local clocks across the gate
+xcw2 ck vss cparasitic c=2f
+xcw3 burst_clk vss cparasitic c=2f                           ; estimated route to the mux
 .ends burst

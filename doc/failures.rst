@@ -343,8 +343,8 @@ falls by 1 % of a period instead of 11 %. The lowest code is now timed from 56 n
 Nine falls stepping 1/9 of a period left a gap of 13.9 % at ss_hot, where the
 period was 0.03 % off, so ten falls are run.
 
-Burst gate at the top code on slow silicon (open)
--------------------------------------------------
+Burst gate at the top code on slow silicon
+------------------------------------------
 
 At ss_hot and ss_cold the top code runs at 2.64 and 2.60 GHz, and ring_clk is low
 for about 178 ps. The static master-slave flip-flops of the retiming take 130 to
@@ -391,11 +391,44 @@ while ck is low and the hold only while it is high, one period later:
   in the first latch but the hold latch's input reached only 0.76 V in its open
   half period, so the hold rose after the passed evaluation phase had begun.
 
-The gate kept is the first cut, which passes at tt and ff_cold. A gate that meets
-the top code on slow silicon needs stages of about two gate delays between sharp,
-non-overlapping local clocks, with ring_clk itself loaded no more than the mux
-loaded it, and a run over the whole self-test range at ss_hot and ss_cold. The rows
-are open in signoff/pending.
+The first cut was kept for a while, passing at tt and ff_cold only. The gate now in
+cells/burst.spice meets every burst row at the four corners. Its changes, each run
+at the top code at the four corners (a copy of the burst bench with the gate's
+inner nodes saved):
+
+* every stage a static clocked-inverter latch, open on alternate phases, whose
+  input settled half a period earlier, and an output gate burst_clk = en and
+  (not ck or h), so en may change only while the clock is high and h only while
+  it is low: one low and one high phase at every arrival at every corner, but
+  at ss_hot the enable's inverter and the gate behind the first output inverter
+  left the low phase at 42 to 44 %;
+* ARM's rise taken through the retiming as well: the stacked pmos paths of the
+  latches took 0.5 to 0.6 ring periods a stage at ss_hot, and the latch clock
+  rose 3.4 to 3.9 periods after ARM, against at most three. ARM's rise now sets
+  the last retiming latch at once, and the latch clock rises 0.9 to 1.8 periods
+  after ARM;
+* the output gate on ring_clk itself, one AOI stage: the gate's 34 um on
+  ring_clk moved the ring's own duty at ss_cold from 49.5 to 45.2 % and the
+  stages behind it lost their margin;
+* a local ck, two inverters behind ring_clk (13 um on it), driving the AOI, with
+  the two stages next to the gate opened on ck and on ckb, a gate after ck falls:
+  every phase count right, phases 41 to 57 % at ss_hot, 45 to 51.5 % at ss_cold;
+* the AOI's pmos made stronger and its nmos weaker to lengthen the low phase: the
+  burst_clk fall then did not settle within a half period, and the phase after it
+  shrank to 26 to 45 %;
+* the clock mux's ring inverter and ring gate 1.6 times wider, with the skewed
+  clock of the next item at its strongest: the phases at ss moved by up to 3 %, and
+  the latch clock's third edge still came 33 to 46 ps earlier after its short
+  phase than the first after a long one; the mux was left as it was;
+* the two clock inverters skewed instead, the ck low phase longer by about 5 %
+  of the period on slow silicon and 2 % at tt: kept. The shortest phase is 45.7 %
+  at ss_hot and 46.0 % at ss_cold at the top code, and the longest 53.5 % at the
+  lowest code at ss_cold.
+
+The margin left at ss_hot and ss_cold is under 1 % of the period. It comes from the
+ring clock's own duty, 53.4 % high at ss_hot and 49.6 % at ss_cold at the top code,
+and from the latch clock's rise after a short phase, which is slower at 2.6 GHz on
+slow silicon than after a long one.
 
 Test-mode run stalled at its start
 ----------------------------------
@@ -410,3 +443,10 @@ operating point with TEST_EN high and the ring held at its stopped levels by .ic
 without KLU, and runs code 26 at tt and ss_hot through to BIST_DONE. The same deck
 stopped at 1.2 ns at the top code at tt (4.3 GHz, outside the self-test range),
 which is not run.
+
+With the burst gate of this release, the run at code 26 at ss_cold stops the same
+way at 1.2 ns, with the timestep falling below a femtosecond from 0.13 ns on, before
+the ring has run a cycle. Setting the gate's latches to their reset levels by .ic
+moved the stop to 1.34 ns, and 0.1 ohm in series with VDDD as well to 1.47 ns. The
+runs with the injector's legs 1 % apart at ss_cold (Self-test, Injector legs) give
+their line common mode from the operating point alone. The cause is not found.

@@ -59,14 +59,21 @@ while burst_clk is high.
      - supply
      -
 
-ARM is retimed by two static flip-flops on the fall of ring_clk, and two more
-delay it by one and two ring periods. The enable of the clock gate rises at the
-fall after ARM is retimed low and falls two periods later, so the next two rises
-of ring_clk pass. The latch clock falls at the first rise (reset), rises at the
-following fall (evaluation) and falls at the second rise, after which a hold
-flip-flop on the rise of ring_clk keeps it low. Both passed edges go through the
-same two gates, so the phases follow the ring's own duty. When ARM is retimed high
-the hold is released at once and the latch clock rises.
+Two inverters make a local clock ck in phase with ring_clk, so that ring_clk
+drives 13 um of gates, and the gate's stages see sharp edges whatever the ring's.
+The output is one AOI gate, burst_clk = en and (not ck or h). ARM's fall is retimed
+through two flip-flops, built as four static clocked-inverter latches open on
+alternate phases, so en rises while ck is high; three more latches delay en by one
+period into h, which rises while ck is low. burst_clk then follows ck for exactly
+one period: the latch clock falls at ck's fall (reset), rises at its rise
+(evaluation) and falls at the next fall, after which h holds it low. Each latch
+gets its input half a period before it opens, so each has half a ring period for
+its own two gate delays; the two next to the output gate open on ck and on its
+inverse. ARM's rise sets the last retiming latch at once, so en falls and the latch
+clock rises 0.9 to 1.8 ring periods after ARM, which must then stay high for three
+ring periods (the logic holds it for twelve). The two clock inverters lengthen ck's
+low phase by about 5 % of the period at the top code on slow silicon, against the
+latch clock's slower rise after a short phase there.
 
 The testbench runs the ring at the lowest code and at the top code of the
 self-test range, which is the highest code at or below 3.3 GHz. The ring testbench
@@ -87,38 +94,42 @@ lasts less than a quarter period counts as extra.
      - Missing phases
      - ARM rise to hold (periods)
    * - tt
-     - 3.3
+     - 27
      - 2.52
-     - 46.8 to 53.1
+     - 46.7 to 53.1
      - 0
      - 0
-     - 2.77
+     - 1.18
    * - ss_hot
-     - 3.7
+     - 31
      - 2.64
-     - 42.6 to 361.9
-     - 20
-     - 4
-     - not held
+     - 45.7 to 52.9
+     - 0
+     - 0
+     - 1.80
    * - ss_cold
-     - 3.7
+     - 31
      - 2.60
-     - none at the top code
-     - 20
-     - 30
-     - not held
+     - 46.0 to 53.5
+     - 0
+     - 0
+     - 1.76
    * - ff_cold
-     - 3.1
+     - 25
      - 2.91
-     - 46.4 to 53.2
+     - 46.7 to 53.0
      - 0
      - 0
-     - 2.66
+     - 0.88
 
-At the lowest code the phases are 47.3 to 52.8 % at ss_hot and 45.9 to 54.2 % at
-ss_cold. At the top code on slow silicon the retiming stages do not settle within
-half a ring period, so the enable and the hold come a period late. These rows are
-open.
+The phases cover both codes; at the top code alone they are 45.7 to 51.3 % at
+ss_hot and 46.0 to 48.4 % at ss_cold. Figures from `signoff sim` of the burst bench
+at each corner on the schematic, before the whole run. The shortest phase has less
+than 1 % of the period to spare at ss_hot and ss_cold: the ring clock's own duty at
+the top code is 53.4 % high at ss_hot and 49.6 % at ss_cold, and the latch clock,
+on VDDA through the mux, rises more slowly after a short phase than after a long
+one at 2.6 GHz on slow silicon (Design failures, Burst gate at the top code on slow
+silicon).
 
 Test conditions
 ---------------

@@ -1,14 +1,10 @@
 """Line patterns for the model's transient decks, and the decisions read from their records."""
 
 from dataclasses import dataclass
-import sys
 
 import numpy as np
 
-from .spice import ROOT, SimulationError
-
-sys.path.insert(0, str(ROOT / "benches"))
-import measure  # noqa: E402
+from .spice import SimulationError, measure
 
 
 @dataclass

@@ -5,10 +5,13 @@ import os
 from pathlib import Path
 import re
 import subprocess
-
-import numpy as np
+import sys
 
 ROOT = Path(__file__).resolve().parents[1]
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402  the benches' record reader
+
 DECKS = Path(__file__).resolve().parent / "decks"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
@@ -81,17 +84,8 @@ def run(deck, names, timeout=600):
 
 
 def load(path, columns, least_rows=10):
-    """A wrdata record: a time column before every vector; one time and the values are kept."""
+    """A wrdata record, read by the benches' own reader; its faults become SimulationError."""
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 2 * len(columns) or data.shape[0] < least_rows:
-        raise SimulationError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, "
-                              f"expected {2 * len(columns)} columns for {columns}")
-    if not np.all(np.isfinite(data)):
-        raise SimulationError(f"{path} holds values that are not numbers")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise SimulationError(f"{path}: time runs backwards")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(columns)}
+        return measure.load(path, columns, least_rows)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from error
