@@ -60,7 +60,9 @@ save xdut.ring_clk xdut.latch_clk xdut.clk_div xdut.arm xdut.sign dout inp inn b
 * XSPICE would tighten the truncation error for the whole circuit to trtol = 1
 set xtrtol=7
 stop when v(bist_done) > 0.5
-tran 10p 700n
+* steps of at most 5 ps: with the default of 10 ps the run at code 26 at ss_hot
+* fell into femtosecond steps from 0.4 ns and stopped at 1.2 ns
+tran 10p 700n 0 5p
 wrdata test_mode.txt v(xdut.ring_clk) v(xdut.latch_clk) v(xdut.clk_div) v(xdut.arm) v(xdut.sign) v(dout) v(inp) v(inn) v(bist_done) v(bist_pass) v(ring_mon) v(vddd) v(vdda)
 .endc
 .end

@@ -94,10 +94,10 @@ unless another run is named.
      - Source
    * - CLK to DOUT delay at 10 mV, 0.75 V common mode (ps)
      - at most 350
-     - 155.2
-     - 270.8
-     - 271.8
-     - 99.0
+     - 154.2
+     - 268.4
+     - 269.7
+     - 98.0
      - extracted
    * - wrong decisions of a 10 mV PRBS7 at 1.25 GHz, 205 decisions
      - 0
@@ -108,9 +108,9 @@ unless another run is named.
      - extracted
    * - offset sigma, 50 fixed-seed mismatch samples (mV)
      - at most 4
-     - 2.43
+     - 2.44
      -
-     - 2.17
+     - 2.20
      -
      - extracted
    * - input-referred noise, .noise estimate (mV rms)
@@ -150,10 +150,10 @@ unless another run is named.
      - schematic
    * - model delay against the extracted channel, 2 to 100 mV (%)
      - at most 15
-     - 2.68
-     - 2.29
-     - 2.88
-     - 3.75
+     - 2.09
+     - 1.84
+     - 3.17
+     - 3.32
      - model and extracted
    * - wrong decisions at 2.5 GHz (stretch)
      - 0
@@ -178,10 +178,10 @@ unless another run is named.
      - extracted
    * - clock mux delay (ps)
      - at most 30
-     - 10.2
-     - 16.6
-     - 20.0
-     - 7.8
+     - 10.0
+     - 16.1
+     - 18.7
+     - 7.7
      - schematic
    * - injected offset from 10 mV x VDDA / 1.2 V (%)
      - at most 2
@@ -199,11 +199,11 @@ unless another run is named.
      - schematic, lower bound open
    * - burst gate phases at the lowest and top self-test codes (%)
      - 45 to 55
-     - 46.8 to 53.1
-     - 42.6 to 361.9
-     - none at the top code
-     - 46.4 to 53.2
-     - schematic, open at ss_hot and ss_cold
+     - 46.7 to 53.1
+     - 45.7 to 52.9
+     - 46.0 to 53.5
+     - 46.7 to 53.0
+     - schematic
    * - self-test at code 26: BIST_DONE and BIST_PASS
      - both high
      - high, high (2.24 GHz)
@@ -213,11 +213,25 @@ unless another run is named.
      - extracted, logic in Icarus
    * - self-test sampling margin at code 26 (ps)
      - at least 0
-     - 1881
-     - 3015
+     - 1624
+     - 2597
      -
      -
      - extracted, logic in Icarus
+   * - self-test at the top code, where the channel errs: BIST_DONE and BIST_PASS
+     - high, low
+     -
+     - high, low (2.65 GHz)
+     -
+     -
+     - extracted, logic in Icarus
+   * - wrong decisions at 2.5 GHz, below the top code's rate
+     - at least 1
+     -
+     - 99
+     -
+     -
+     - extracted
 
 The routed self-test logic has 0.044 ns of setup slack (slow corner, 1.08 V,
 125 C) and 0.073 ns of hold slack (fast corner, 1.32 V, -40 C) at a 1.2 ns CLK_DIV
@@ -236,17 +250,17 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.43 mV at tt (50 mismatch samples), so 10 mV
+1e-12). The offset has a sigma of 2.44 mV at tt (50 mismatch samples), so 10 mV
 leaves 2.7 mV for the overdrive and the noise of a part at three sigma.
 
-From the model at 1.25 GHz the overdrive Vod is 1.16, 0.82, 1.78 and 1.41 mV at
+From the model at 1.25 GHz the overdrive Vod is 1.15, 0.68, 1.77 and 1.40 mV at
 tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so
-the slicer resolves ``|Vos| + 2.4 mV`` at tt and ``|Vos| + 2.9 mV`` at worst (ss_cold).
+the slicer resolves ``|Vos| + 2.4 mV`` at tt and ``|Vos| + 2.8 mV`` at worst (ss_cold).
 With 10 mV at the pins the model gives an error probability below 1e-12 up to
-3.32 GHz at tt and 1.93 GHz at ss_hot for a part without offset, and up to
-1.85 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
+3.33 GHz at tt and 1.92 GHz at ss_hot for a part without offset, and up to
+1.87 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
 sigma (9.0 mV) does not reach 1e-12 at 10 mV at any rate, because its offset, the
-overdrive and seven sigma of noise add to 11.5 mV. The model's offset sigma is computed from the
+overdrive and seven sigma of noise add to 11.3 mV. The model's offset sigma is computed from the
 kit's matching coefficients (2.45 mV at tt, 3.00 mV at ss_hot); the mismatch run
 of the offset row is the binding figure.
 
@@ -282,13 +296,13 @@ above it the logic is not timed.
 
 The test-mode run of the whole top cell on transistors, with the logic in Icarus
 and a 2 cm open stub, passes at code 26 at tt (2.24 GHz) and at ss_hot
-(1.39 GHz), with DOUT settled 1881 and 3015 ps ahead of its sampling edge and
+(1.39 GHz), with DOUT settled 1624 and 2597 ps ahead of its sampling edge and
 RING_MON at 256.0 ring periods. At tt the highest passing code is 27 (2.53 GHz),
 and code 28 (4.3 GHz, outside the range) fails; the channel testbench is
-error-free at 2.5 GHz and errs at 3.3 GHz at tt. At the top code at ss_hot and
-ss_cold (2.6 GHz) the burst gate does not yet pass exactly one period, so codes
-above 1.6 GHz at slow silicon must not be used for the test in this release
-(doc/self_test.rst).
+error-free at 2.5 GHz and errs at 3.3 GHz at tt. At ss_hot the top code
+(2.65 GHz) fails, as the channel testbench does at 2.5 GHz there (99 errors in 205
+decisions): the StrongARM does not resolve within the evaluation phase, and no
+check changes DOUT (doc/self_test.rst).
 
 Curves
 ------

@@ -33,7 +33,7 @@ is named.
        the SR latch output itself, and its falling edge is pulled down in one stage
        from the inverted opposite latch output.
      - delay bench, printing the mux, latch and SR latch delays for both DOUT edges
-     - fixed, extracted: 269.1 ps at ss_cold, mux 18.8 ps
+     - fixed, extracted: 269.7 ps at ss_cold, mux 18.7 ps
    * - 2
      - The ring could not reach 2.5 GHz at the slow corners, because its DAC current
        followed the VDDA bias and a bare five-stage ring runs only 2.2 to 2.6 GHz
@@ -61,7 +61,7 @@ is named.
      - Test condition of at most 2 cm of open stub, single decisions, both far-end
        cases stated in the datasheet.
      - whole test-mode run with a 2 cm open line
-     - met at tt and ss_hot at code 26 (BIST_PASS high, 9.98 and 8.99 mV at the
+     - met at tt and ss_hot at code 26 (BIST_PASS high, 9.98 and 8.98 mV at the
        evaluating edges); a 10 cm stub, run once, also passes at tt, because the
        line has two CLK_DIV cycles to settle
    * - 5
@@ -89,7 +89,7 @@ is named.
      - The held side is sensed by PMOS pull-ups, which stay off through the dip, and
        the pull-down inverters are sized to stay low through it.
      - delay bench, held output at most 10 % of the supply from its rail
-     - fixed, extracted: at most 5.8 % (ff_cold), 9.5 % at the ff_hot_low crossing
+     - fixed, extracted: at most 5.1 % (ff_cold), 9.5 % at the ff_hot_low crossing
    * - 8
      - A 5 % source and sink mismatch moved the line common mode by 31 mV and settled
        over 0.3 to 0.6 us.
@@ -97,8 +97,10 @@ is named.
      - Legs matched within 1 % by resistor ratio, BIST_RST_N released at least 10 us
        after TEST_EN.
      - injector bench with 20 mismatch samples; test-mode bench
-     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); the test-mode run
-       with mismatched legs at ss_cold and ff_cold is not run (listed)
+     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); with the source or
+       sink strips 1 % long the test-mode run passes at ff_cold with the line at 825.0
+       and 829.2 mV, and at ss_cold stops at its start, its operating point giving
+       673.2 and 676.7 mV (listed)
    * - 9
      - With 100 nF coupling the operating point charged the capacitors to the first
        bit, so half the decisions saw 0 mV.
@@ -123,10 +125,10 @@ is named.
      - The self-test checks single decisions through a burst gate: one full-rate
        reset phase and one full-rate evaluation phase a check.
      - burst bench; logic bench; test-mode run
-     - the burst gate passes one reset and one evaluation phase at tt and ff_cold and
-       at the lowest code everywhere, but not at the top code at ss_hot and ss_cold
-       (listed); the logic bench fails a slicer that keeps its old decision at sign
-       changes; a test-mode case failing for the slicer's sake is not shown (listed)
+     - met: the burst gate passes one reset and one evaluation phase at both codes at
+       every corner; the logic bench fails a slicer that keeps its old decision at sign
+       changes; the test-mode run passes at code 26 at tt and ss_hot and fails at the
+       top code at ss_hot (2.65 GHz), where the channel bench errs at 2.5 GHz
    * - 12
      - The injected offset follows 10 mV x VDDA / 1.2 V, which lands on 9.0 and 11.0
        mV at the supply ends, so a bound of 9 to 11 mV at every corner could not hold
@@ -163,8 +165,8 @@ is named.
      - One level, ARM, retimed through two ring-clock flip-flops inside the burst
        gate.
      - burst bench over a whole ring period of ARM arrival
-     - met at tt and ff_cold at both codes and at the lowest code everywhere; open at
-       the top code at ss_hot and ss_cold (listed)
+     - met: phases 45.7 to 53.5 % at both codes at every corner, no extra or missing
+       phase, ARM's rise to the held latch clock at most 1.8 periods
    * - 16
      - DOUT was sampled one CLK_DIV cycle after FIRE, a ring-rate path no timing
        check covered.
@@ -172,16 +174,15 @@ is named.
      - DOUT is sampled on the edge that opens the next check, eight ring periods
        after ARM falls.
      - test-mode run, sampling margin
-     - met: 1881 ps (4.2 ring periods) at tt and 3015 ps (4.2) at ss_hot at code 26,
-       1639 ps at code 27 at tt
+     - met: 1624 ps (3.6 ring periods) at tt and 2597 ps (3.6) at ss_hot at code 26
    * - 17
      - The test-mode run with the logic as transistors would take about an hour.
      - serious
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - met: a run took 12 to 16 minutes of one core in CI, which runs code 26 at tt
-       and at ss_hot
+     - met: a run took about 15 minutes of one core in CI, which runs code 26 at tt
+       and at ss_hot and code 31 at ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
        which stand for the routes between cells, so the extracted delay would read
@@ -198,5 +199,5 @@ is named.
      - Faster latch path before drawing (wider StrongARM pair, tail and cross pair,
        lighter inner reset, faster SR pull-down), and a mismatch run of the top code.
      - delay row extracted at every corner; ring_top bench, 20 samples at ss_cold
-     - delay fixed: 269.1 ps at ss_cold with the core cells extracted; the top code
+     - delay fixed: 269.7 ps at ss_cold with the core cells extracted; the top code
        under mismatch is open (listed, see row 2)

@@ -450,3 +450,11 @@ the ring has run a cycle. Setting the gate's latches to their reset levels by .i
 moved the stop to 1.34 ns, and 0.1 ohm in series with VDDD as well to 1.47 ns. The
 runs with the injector's legs 1 % apart at ss_cold (Self-test, Injector legs) give
 their line common mode from the operating point alone. The cause is not found.
+
+The CI run of this release then stopped the same way at code 26 at ss_hot, at
+1.206 ns, with femtosecond steps from 0.40 ns. Runs of that deck cut short at
+1.6 ns showed that steps of at most 5 ps, or the trapezoidal method, carry it
+past that point, while gear of order 2, no XSPICE truncation setting, a gmin of
+1e-10, or tighter abstol and chgtol did not. The deck now limits its steps to 5 ps,
+and codes 26 and 31 at ss_hot and code 26 at tt run through to BIST_DONE. At
+ss_cold it still stops, at 1.07 to 1.21 ns.

@@ -26,7 +26,7 @@ less input. Two terms of the latch were found in its own deck and are kept:
 
 - Vm, the memory, is the part of the latch input that the last decision takes
   back when the new one is of the other sign. The delay testbench alternates the
-  sign every cycle, so every one of its decisions meets it. It is 1.5 to 6.9 mV at
+  sign every cycle, so every one of its decisions meets it. It is 0.9 to 6.9 mV at
   the latch inputs over the corners. The latch deck's 3 mV step is not resolved at
   any corner, nor 4 mV at tt, ss_cold and ff_cold, nor 5 mV at ff_cold, while 2 mV
   at the pins (5.9 to 9.8 mV at the latch inputs) is.
@@ -91,8 +91,8 @@ preamp's input pair (70.4 um x 0.25 um) counts in full. The StrongARM's input pa
 (8 um x 0.13 um) and cross-coupled NMOS pair (4 um x 0.2 um) are summed at the latch
 inputs, 8.2 mV, with the cross-coupled pair at full weight as an upper bound, and
 divided by the gain. The StrongARM's PMOS pair, the preamp loads and its tail are
-left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.47 mV and
-2.28 mV in this release's results for the specification's offset row (50
+left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.44 mV and
+2.20 mV in this release's results for the specification's offset row (50
 fixed-seed mismatch samples on the schematic), which remains the judged figure.
 
 Parameters
@@ -198,40 +198,40 @@ the model's, and the simulated delays are the extracted channel's.
      - 2.20
      - 2.95
    * - tau (ps)
-     - 19.1
-     - 44.4
-     - 70.1
-     - 11.1
+     - 19.0
+     - 46.5
+     - 69.8
+     - 10.7
    * - t_latch0 (ps)
      - 35.9
-     - 45.9
-     - -20.4
-     - 22.1
+     - 40.7
+     - -19.8
+     - 22.6
    * - memory Vm (mV)
-     - 4.61
-     - 1.55
-     - 3.26
-     - 6.90
+     - 4.57
+     - 0.94
+     - 3.28
+     - 6.88
    * - limit Vs (mV)
-     - 227
-     - 138
-     - 75
      - 224
+     - 129
+     - 74
+     - 235
    * - latch steps not resolved
      - 2
      - 1
      - 2
      - 3
    * - largest fit error on the latch deck (%)
-     - 1.2
-     - 1.4
+     - 1.1
+     - 1.5
      - 3.1
      - 0.9
    * - t_mux (ps)
-     - 10.3
-     - 16.7
-     - 20.0
-     - 7.8
+     - 10.5
+     - 16.8
+     - 19.9
+     - 8.0
    * - t_sr (ps)
      - 52.8
      - 72.5
@@ -253,30 +253,30 @@ the model's, and the simulated delays are the extracted channel's.
      - 99.34
      - 99.88
    * - V_req at 1.25 GHz (mV)
-     - 1.16
-     - 0.82
-     - 1.78
-     - 1.41
+     - 1.15
+     - 0.68
+     - 1.77
+     - 1.40
    * - fmax, zero offset (GHz)
-     - 3.32
-     - 1.93
+     - 3.33
+     - 1.92
      - 1.92
      - 5 or more
    * - fmax, 3 sigma offset (GHz)
-     - 1.85
+     - 1.87
      - none
      - 1.22
-     - 3.31
+     - 3.33
    * - delay error, worst of 2 to 100 mV (%)
-     - 2.68
-     - 2.29
-     - 2.88
-     - 3.75
+     - 2.09
+     - 1.84
+     - 3.17
+     - 3.32
    * - testbench run time (core s)
-     - 164
-     - 180
-     - 164
-     - 152
+     - 61
+     - 61
+     - 55
+     - 53
 
 The compared sweep, as simulated / model (ps):
 
@@ -289,38 +289,38 @@ The compared sweep, as simulated / model (ps):
      - ss_cold
      - ff_cold
    * - 2
-     - 202.0 / 198.5
-     - 351.6 / 347.6
-     - 410.9 / 406.6
-     - 132.7 / 127.7
+     - 200.6 / 198.0
+     - 351.8 / 346.5
+     - 409.2 / 406.1
+     - 130.5 / 126.1
    * - 5
-     - 174.1 / 169.4
-     - 305.8 / 298.8
-     - 319.6 / 320.0
-     - 109.2 / 107.7
+     - 172.8 / 169.2
+     - 304.2 / 299.3
+     - 317.4 / 319.6
+     - 108.1 / 106.9
    * - 10
-     - 155.2 / 153.6
-     - 269.9 / 266.1
-     - 271.1 / 269.9
-     - 99.0 / 98.1
+     - 154.2 / 153.5
+     - 268.4 / 266.2
+     - 269.1 / 269.8
+     - 98.0 / 97.7
    * - 20
-     - 139.0 / 139.7
-     - 238.0 / 236.2
-     - 241.0 / 234.1
-     - 90.0 / 90.1
+     - 138.2 / 139.7
+     - 236.7 / 235.7
+     - 239.2 / 234.1
+     - 89.3 / 89.8
    * - 50
-     - 126.0 / 124.9
-     - 211.0 / 206.3
-     - 222.8 / 217.6
-     - 82.9 / 82.3
+     - 125.4 / 125.1
+     - 209.7 / 205.9
+     - 221.0 / 217.9
+     - 82.4 / 82.1
    * - 100
-     - 120.2 / 119.2
-     - 199.7 / 197.3
-     - 212.3 / 217.0
-     - 79.5 / 79.9
+     - 119.6 / 119.4
+     - 198.5 / 197.8
+     - 210.5 / 217.2
+     - 79.0 / 79.7
 
-The row is met at every corner, with the largest error (3.8 %) at 2 mV at
-ff_cold. Each run of the testbench took 2.5 to 3 minutes of one core in CI, most
+The row is met at every corner, with the largest error (3.3 %) at 2 mV at
+ff_cold. Each run of the testbench took about one minute of one core in CI, most
 of it in the latch deck and the compared sweep, about half each.
 
 At 10 mV the part with zero offset keeps below 1e-12 up to 1.9 GHz at the slow

@@ -156,8 +156,9 @@ applied, and the sampling margin: the time from DOUT's last change after ARM fal
 to the CLK_DIV edge that samples it, over every check whose decision changed DOUT.
 
 At code 26 the ring runs at 2.24 GHz at tt, below the 2.5 GHz at which the channel
-bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. CI runs
-both.
+bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. At code
+31 at ss_hot it runs at 2.65 GHz, above the 2.5 GHz at which the channel bench makes
+99 errors in 205 decisions there. CI runs all three.
 
 .. list-table::
    :header-rows: 1
@@ -171,15 +172,21 @@ both.
    * - tt, code 26, 2 cm
      - 2.241
      - 1, 1
-     - 1881, 4.22
+     - 1624, 3.64
      - 256.0
      - 9.98
    * - ss_hot, code 26, 2 cm
-     - 1.385
+     - 1.386
      - 1, 1
-     - 3015, 4.18
+     - 2597, 3.60
      - 256.0
-     - 8.99
+     - 8.98
+   * - ss_hot, code 31, 2 cm
+     - 2.655
+     - 1, 0
+     - none (no check changed DOUT in time)
+     - 256.0
+     - 8.97
    * - tt, code 27, 2 cm
      - 2.529
      - 1, 1
@@ -199,8 +206,8 @@ both.
      - 256.0
      - 9.98
 
-The rows at code 26 come from the CI run of `signoff run signoff/antslicer.toml`.
-The others come from `make test-mode-sweep` (codes 27 and 28 at tt) and
+The rows at codes 26 and 31 come from the CI run of `signoff run
+signoff/antslicer.toml`. The others come from `make test-mode-sweep` (codes 27 and 28 at tt) and
 `make test-mode-long-stub` (10 cm of stub at code 26), each run once, on the same
 netlists. At tt the highest passing code is 27, at 2.53 GHz, the last code of the
 self-test range; the channel bench is error-free at 2.5 GHz and makes 86 errors in
@@ -216,13 +223,48 @@ round trip is 1.34 ns. At the top of the self-test range (1.2 ns a CLK_DIV cycle
 2.4 ns from E1 to E3) a 10 cm stub leaves about 1 ns, which the 2 cm condition
 keeps as margin.
 
-A case in which BIST_PASS stays low because the slicer errs is not shown. At tt the
-channel errs only above the self-test range, and at ss_hot the one code of the
-range at which the channel errs (the top code, 2.64 GHz; a run of the channel
-testbench at 2.6 GHz, made the same way, gave 109 errors in 205 decisions) is where the burst gate itself passes two periods or none
-(see Burst gate). At that code BIST_PASS does read low, for the gate's sake. The
-injector legs 1 % apart each way at ss_cold and ff_cold were not run in test mode.
-Both items stand in signoff/pending.
+The failing case runs at ss_hot at the top code, 31, where the ring runs at
+2.65 GHz: BIST_DONE rises and BIST_PASS stays low, with no check's decision changing
+DOUT before its sampling edge, because the StrongARM does not resolve within the
+evaluation phase. The channel bench at 2.5 GHz, below that rate, makes 99 errors in
+205 decisions at ss_hot (channel_fast_slow_errors), and none at tt. At tt no code of
+the self-test range reaches a rate at which the channel errs, which is why the
+failing case is at ss_hot. Both runs are in CI (self_test_fail, self_test_fail_done).
+
+Injector legs
+-------------
+
+`make test-mode-legs` runs the self-test at code 26 with the injector's source
+strips, or its sink strips, drawn 1 % longer, in copies of the project under
+build/legs, at ss_cold and ff_cold. The line common mode is the median over the run
+of the mean of the two pins, or, where the run stopped, their mean at the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Line common mode (mV)
+     - BIST_DONE, BIST_PASS
+   * - ff_cold, source strips 1 % long
+     - 825.0
+     - 1, 1
+   * - ff_cold, sink strips 1 % long
+     - 829.2
+     - 1, 1
+   * - ss_cold, source strips 1 % long
+     - 673.2, at the operating point
+     - the run stopped at 1.21 ns
+   * - ss_cold, sink strips 1 % long
+     - 676.7, at the operating point
+     - the run stopped at 1.07 ns
+
+The common mode stays inside 0.65 to 0.85 V; the centre tap alone would give
+0.625 x VDDA, 675 mV at 1.08 V and 825 mV at 1.32 V. At ss_cold the test-mode run
+stops with a timestep too small before the ring has run a cycle (Design failures,
+Test-mode run stalled at its start), so the flags there are not shown; that item
+stands in signoff/pending. At ff_cold, code 26 runs at 3.43 GHz, above the
+self-test range, and still passes.
 
 Logic
 -----

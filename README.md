@@ -68,17 +68,17 @@ signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay, clock to DOUT (ps) | at most 350 | 155.2 | 270.8 | 271.8 | 99.0 | met, core cells extracted |
+| delay, clock to DOUT (ps) | at most 350 | 154.2 | 268.4 | 269.7 | 98.0 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.43 | | 2.17 | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.44 | | 2.20 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
 | supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
 | ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.62 | met |
 | ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
-| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.68 | 2.29 | 2.88 | 3.75 | met |
+| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.09 | 1.84 | 3.17 | 3.32 | met |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | met, Icarus |
 | setup and hold slack at 1.2 ns, 5 % derate (ns) | at least 0 | 0.044 (slow), 0.073 (fast) | | | | met, routed |
 | routing violations | 0 | 0 | | | | met |
@@ -87,8 +87,8 @@ The project's own rows, from the design review:
 
 | row | bound | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| clock mux delay (ps) | at most 30 | 10.2 | 16.6 | 20.0 | 7.8 | met |
-| held output from its rail (% of VDDA) | at most 10 | 4.9 | 4.7 | 5.0 | 5.7 | met |
+| clock mux delay (ps) | at most 30 | 10.0 | 16.1 | 18.7 | 7.7 | met |
+| held output from its rail (% of VDDA) | at most 10 | 4.7 | 4.6 | 5.0 | 5.1 | met |
 | input at the channel's sampling instants (mV) | 9.5 to 10.5 | 9.93 to 10.06 | 9.92 to 10.06 | 9.92 to 10.06 | 9.93 to 10.06 | met |
 | input at the delay bench's sampling instants (mV) | 9.9 to 10.1 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.02 | met |
 | injected offset, both signs (mV) | 9.5 to 10.5 at tt | 10.004 | | | | met |
@@ -103,19 +103,19 @@ The project's own rows, from the design review:
 | ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
 | top code, 20 mismatch samples: frequency (GHz) | at least 2.5 | | | 2.55 | | met |
 | top code, 20 mismatch samples: latch clock and divider | no miss | | | 9 and 4 samples fail | | open |
-| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 46.8 to 53.1 | 42.6 to 361.9 | no full phase at the top code | 46.4 to 53.2 | open at ss_hot and ss_cold |
-| burst gate extra and missing phases, ten ARM falls a code | 0 | 0, 0 | 20, 4 | 20, 30 | 0, 0 | open at ss_hot and ss_cold |
+| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 46.7 to 53.1 | 45.7 to 52.9 | 46.0 to 53.5 | 46.7 to 53.0 | met |
+| burst gate extra and missing phases, ten ARM falls a code | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
+| burst gate, ARM's rise to the latch clock held high (ring periods) | at most 3 | 1.18 | 1.80 | 1.76 | 0.88 | met |
 | self-test at code 26, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.24 GHz) | high, high (1.39 GHz) | | | met |
-| self-test sampling margin (ps) | at least 0 | 1881 | 3015 | | | met |
+| self-test sampling margin (ps) | at least 0 | 1624 | 2597 | | | met |
 | RING_MON period over the ring period | 255 to 257 | 256.0 | 256.0 | | | met |
-| injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.99 | | | met |
+| injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.98 | | | met |
+| self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.65 GHz) | | | met |
+| wrong decisions at 2.5 GHz, below that rate | at least 1 | | 99 | | | met |
 
 The open rows stand in signoff/pending with their causes and the attempts made. The
-pending list also holds two parts of the self-test not shown: a case where
-BIST_PASS stays low because the slicer errs (at tt no code of the self-test range
-reaches the rate at which the channel errs, and at ss_hot the one code that does is
-where the burst gate fails), and the test-mode run with mismatched injector legs at
-ss_cold and ff_cold. Five planted faults are caught in CI: two circuit slips whose rows fail (short
+pending list also holds the test-mode run with the injector's legs 1 % apart at
+ss_cold, which stops at its start; at ff_cold it passes (doc/self_test.rst). Five planted faults are caught in CI: two circuit slips whose rows fail (short
 strips in the undrawn injector, caught by injected_positive_law, and the preamp
 loads drawn at half their length, caught by preamp_gain, which also moves the
 model's gain), two StrongARM slips caught by its LVS (an uncrossed pair in its
