@@ -15,6 +15,10 @@ for leg in source sink; do
     source) sed -i 's/l=8\.288u/l=8.371u/' "$copy/cells/injector.spice" ;;   # 8 source strips
     sink) sed -i 's/l=9\.297u/l=9.390u/' "$copy/cells/injector.spice" ;;     # 12 sink strips
   esac
+  # The trapezoidal method: with gear the run at ss_cold stops at its start
+  # (Design failures, Test-mode run stalled at its start).
+  sed -i 's/^\.options method=gear reltol=1e-4$/.options method=trap reltol=1e-4/' "$copy/benches/test_mode.sp"
+  grep -q '^\.options method=trap' "$copy/benches/test_mode.sp" || { echo "method not set in $copy"; exit 1; }
   (cd "$copy" && make -s layout cosim)
 done
 for leg in source sink; do

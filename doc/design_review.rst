@@ -97,10 +97,9 @@ is named.
      - Legs matched within 1 % by resistor ratio, BIST_RST_N released at least 10 us
        after TEST_EN.
      - injector bench with 20 mismatch samples; test-mode bench
-     - legs: common-mode shift at most 0.4 mV over 20 samples (tt); with the source or
-       sink strips 1 % long the test-mode run passes at ff_cold with the line at 825.0
-       and 829.2 mV, and at ss_cold stops at its start, its operating point giving
-       673.2 and 676.7 mV (listed)
+     - met: common-mode shift at most 0.4 mV over 20 samples (tt); with the source or
+       sink strips 1 % long the test-mode run passes with the line at 673.8 and
+       677.3 mV at ss_cold and 824.9 and 829.2 mV at ff_cold (make test-mode-legs)
    * - 9
      - With 100 nF coupling the operating point charged the capacitors to the first
        bit, so half the decisions saw 0 mV.
@@ -181,7 +180,7 @@ is named.
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - met: a run took about 15 minutes of one core in CI, which runs code 26 at tt
+     - met: a run took 8 to 15 minutes of one core in CI, which runs code 26 at tt
        and at ss_hot and code 31 at ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,

@@ -447,14 +447,14 @@ which is not run.
 With the burst gate of this release, the run at code 26 at ss_cold stops the same
 way at 1.2 ns, with the timestep falling below a femtosecond from 0.13 ns on, before
 the ring has run a cycle. Setting the gate's latches to their reset levels by .ic
-moved the stop to 1.34 ns, and 0.1 ohm in series with VDDD as well to 1.47 ns. The
-runs with the injector's legs 1 % apart at ss_cold (Self-test, Injector legs) give
-their line common mode from the operating point alone. The cause is not found.
+moved the stop to 1.34 ns, and 0.1 ohm in series with VDDD as well to 1.47 ns. The cause is not found.
 
-The CI run of this release then stopped the same way at code 26 at ss_hot, at
+The first CI run with this gate then stopped the same way at code 26 at ss_hot, at
 1.206 ns, with femtosecond steps from 0.40 ns. Runs of that deck cut short at
 1.6 ns showed that steps of at most 5 ps, or the trapezoidal method, carry it
 past that point, while gear of order 2, no XSPICE truncation setting, a gmin of
 1e-10, or tighter abstol and chgtol did not. The deck now limits its steps to 5 ps,
 and codes 26 and 31 at ss_hot and code 26 at tt run through to BIST_DONE. At
-ss_cold it still stops, at 1.07 to 1.21 ns.
+ss_cold it still stopped, at 1.07 to 1.21 ns, with 5 ps steps; with the trapezoidal
+method the four runs of the injector legs, at ss_cold and ff_cold, ran through, so
+`make test-mode-legs` integrates that way. The CI runs keep gear.

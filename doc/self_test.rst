@@ -71,7 +71,13 @@ gets its input half a period before it opens, so each has half a ring period for
 its own two gate delays; the two next to the output gate open on ck and on its
 inverse. ARM's rise sets the last retiming latch at once, so en falls and the latch
 clock rises 0.9 to 1.8 ring periods after ARM, which must then stay high for three
-ring periods (the logic holds it for twelve). The two clock inverters lengthen ck's
+ring periods (the logic holds it for twelve). That is sooner than the two ring
+periods that the architecture gives for ARM's rise at E5, the edge that also samples
+DOUT: the latch then decides the same sign again, and any change of DOUT comes after
+ARM's own clock to output, the gate and the slicer's delay, several hundred
+picoseconds after the sampling edge. This was reasoned from the burst bench and the
+delay row; no run measures that hold margin, and the sampling flip-flop's hold
+time was not compared with it. The two clock inverters lengthen ck's
 low phase by about 5 % of the period at the top code on slow silicon, against the
 latch clock's slower rise after a short phase there.
 
@@ -187,29 +193,41 @@ bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. At co
      - none (no check changed DOUT in time)
      - 256.0
      - 8.97
+   * - tt, code 24, 2 cm
+     - 1.320
+     - 1, 1
+     - 3631, 4.79
+     - 256.0
+     - 9.99
+   * - tt, code 25, 2 cm
+     - 1.905
+     - 1, 1
+     - 2469, 4.70
+     - 256.0
+     - 9.99
    * - tt, code 27, 2 cm
      - 2.529
      - 1, 1
-     - 1639, 4.15
+     - 1398, 3.53
      - 256.0
-     - 9.99
+     - 9.98
    * - tt, code 28, 2 cm
-     - 4.297
+     - 4.295
      - 1, 0
      - none (no check changed DOUT in time)
      - 256.0
-     - 9.96
+     - 9.98
    * - tt, code 26, 10 cm
      - 2.241
      - 1, 1
-     - 1881, 4.22
+     - 1624, 3.64
      - 256.0
-     - 9.98
+     - 9.99
 
 The rows at codes 26 and 31 come from the CI run of `signoff run
-signoff/antslicer.toml`. The others come from `make test-mode-sweep` (codes 27 and 28 at tt) and
-`make test-mode-long-stub` (10 cm of stub at code 26), each run once, on the same
-netlists. At tt the highest passing code is 27, at 2.53 GHz, the last code of the
+signoff/antslicer.toml`. The others come from `make test-mode-sweep` (codes 24, 25,
+27 and 28 at tt) and `make test-mode-long-stub` (10 cm of stub at code 26), each run
+once after that CI run, on the same netlists. At tt the highest passing code is 27, at 2.53 GHz, the last code of the
 self-test range; the channel bench is error-free at 2.5 GHz and makes 86 errors in
 205 decisions at 3.3 GHz (one run of the channel testbench with its pattern and
 clock at 3.3 GHz, made while designing; that deck is not kept). Code 28, at 4.3 GHz outside the range, fails with every
@@ -236,9 +254,10 @@ Injector legs
 
 `make test-mode-legs` runs the self-test at code 26 with the injector's source
 strips, or its sink strips, drawn 1 % longer, in copies of the project under
-build/legs, at ss_cold and ff_cold. The line common mode is the median over the run
-of the mean of the two pins, or, where the run stopped, their mean at the
-operating point.
+build/legs, at ss_cold and ff_cold. These copies integrate with the trapezoidal
+method, because with gear the run at ss_cold stops at its start (Design failures,
+Test-mode run stalled at its start). The line common mode is the median over the
+run of the mean of the two pins.
 
 .. list-table::
    :header-rows: 1
@@ -246,25 +265,33 @@ operating point.
    * - Case
      - Line common mode (mV)
      - BIST_DONE, BIST_PASS
-   * - ff_cold, source strips 1 % long
-     - 825.0
+     - Margin (ps)
+     - Least input (mV)
+   * - ss_cold, source strips 1 % long
+     - 673.8
      - 1, 1
+     - 2426
+     - 8.95
+   * - ss_cold, sink strips 1 % long
+     - 677.3
+     - 1, 1
+     - 2426
+     - 8.94
+   * - ff_cold, source strips 1 % long
+     - 824.9
+     - 1, 1
+     - 1072
+     - 10.95
    * - ff_cold, sink strips 1 % long
      - 829.2
      - 1, 1
-   * - ss_cold, source strips 1 % long
-     - 673.2, at the operating point
-     - the run stopped at 1.21 ns
-   * - ss_cold, sink strips 1 % long
-     - 676.7, at the operating point
-     - the run stopped at 1.07 ns
+     - 1072
+     - 10.94
 
 The common mode stays inside 0.65 to 0.85 V; the centre tap alone would give
-0.625 x VDDA, 675 mV at 1.08 V and 825 mV at 1.32 V. At ss_cold the test-mode run
-stops with a timestep too small before the ring has run a cycle (Design failures,
-Test-mode run stalled at its start), so the flags there are not shown; that item
-stands in signoff/pending. At ff_cold, code 26 runs at 3.43 GHz, above the
-self-test range, and still passes.
+0.625 x VDDA, 675 mV at 1.08 V and 825 mV at 1.32 V. Every case passes. At ff_cold,
+code 26 runs at 3.43 GHz, above the self-test range, and still passes. Each case was
+run once, after the CI run of this release.
 
 Logic
 -----

@@ -113,9 +113,7 @@ The project's own rows, from the design review:
 | self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.65 GHz) | | | met |
 | wrong decisions at 2.5 GHz, below that rate | at least 1 | | 99 | | | met |
 
-The open rows stand in signoff/pending with their causes and the attempts made. The
-pending list also holds the test-mode run with the injector's legs 1 % apart at
-ss_cold, which stops at its start; at ff_cold it passes (doc/self_test.rst). Five planted faults are caught in CI: two circuit slips whose rows fail (short
+The open rows stand in signoff/pending with their causes and the attempts made. Five planted faults are caught in CI: two circuit slips whose rows fail (short
 strips in the undrawn injector, caught by injected_positive_law, and the preamp
 loads drawn at half their length, caught by preamp_gain, which also moves the
 model's gain), two StrongARM slips caught by its LVS (an uncrossed pair in its
@@ -154,11 +152,11 @@ failing item stands in signoff/pending.
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
     make logic      # the self-test logic's testbench in Icarus (make reset-test, make flow)
     make datasheet  # the datasheet's curves, from the last whole run
-    make test-mode-sweep test-mode-long-stub  # self-test runs outside CI, recorded in doc/self_test.rst
+    make test-mode-sweep test-mode-long-stub test-mode-legs  # self-test runs outside CI, recorded in doc/self_test.rst
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
-BENCH = delay, ring, preamp or model. The model testbench takes about 2 minutes of
+BENCH = delay, ring, preamp or model. The model testbench takes about 1 minute of
 one core a corner. .ci/run installs what CI needs and calls `make test`.
 
 ## Layout of the project
