@@ -393,8 +393,8 @@ while ck is low and the hold only while it is high, one period later:
 
 The first cut was kept for a while, passing at tt and ff_cold only. The gate now in
 cells/burst.spice meets every burst row at the four corners. Its changes, each run
-at the top code at the four corners (a copy of the burst bench with the gate's
-inner nodes saved):
+at the top code at ss_hot and ss_cold and most also at tt and ff_cold (a copy of the
+burst bench with the gate's inner nodes saved):
 
 * every stage a static clocked-inverter latch, open on alternate phases, whose
   input settled half a period earlier, and an output gate burst_clk = en and

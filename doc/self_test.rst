@@ -101,7 +101,7 @@ lasts less than a quarter period counts as extra.
      - ARM rise to hold (periods)
    * - tt
      - 27
-     - 2.52
+     - 2.53
      - 46.7 to 53.1
      - 0
      - 0
@@ -122,15 +122,15 @@ lasts less than a quarter period counts as extra.
      - 1.76
    * - ff_cold
      - 25
-     - 2.91
+     - 2.92
      - 46.7 to 53.0
      - 0
      - 0
      - 0.88
 
 The phases cover both codes; at the top code alone they are 45.7 to 51.3 % at
-ss_hot and 46.0 to 48.4 % at ss_cold. Figures from `signoff sim` of the burst bench
-at each corner on the schematic, before the whole run. The shortest phase has less
+ss_hot and 46.0 to 48.4 % at ss_cold. Figures from the CI run of this release, on
+the schematic. The shortest phase has less
 than 1 % of the period to spare at ss_hot and ss_cold: the ring clock's own duty at
 the top code is 53.4 % high at ss_hot and 49.6 % at ss_cold, and the latch clock,
 on VDDA through the mux, rises more slowly after a short phase than after a long
