@@ -91,6 +91,7 @@ signoff: layout cosim
 	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config | tee build/signoff.log; \
 	  echo "$$config: signoff run took $$(( $$(date +%s) - start )) s of wall time"; \
+	  $(PYTHON) benches/runtime.py build/signoff/$$(basename $$config .toml) || exit 1; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "$$config: not PASS or OPEN"; exit 1; }; \
 	done
 

@@ -32,7 +32,7 @@ rtest test_source test_en 50
 
 .control
 save v(inp) v(inn) v(vdda)
-tran 2n 24u
+tran 2n 24u 0 20n
 let diff = v(inp) - v(inn)
 let common = (v(inp) + v(inn)) / 2
 

@@ -289,7 +289,9 @@ def test_mode(path, start):
 
     A check's DOUT is sampled at the second CLK_DIV edge after the edge that drops ARM,
     so the margin is the time from DOUT's last crossing to that edge, over every check
-    whose decision changed DOUT in that time.
+    whose decision changed DOUT in that time. ARM rises on the same edge and the latch
+    decides again, which moves DOUT where the checked decision was wrong, so the hold
+    is the time from that edge to DOUT's next crossing.
     """
     columns = ["ring_clk", "latch_clk", "clk_div", "arm", "sign", "dout", "inp", "inn",
                "bist_done", "bist_pass", "ring_mon", "vddd", "vdda"]
@@ -316,6 +318,7 @@ def test_mode(path, start):
     difference = waves["inp"] - waves["inn"]
 
     margins = []
+    holds = []
     inputs = []
     for fall in arm_falls:
         before = divided[divided < fall]
@@ -328,6 +331,9 @@ def test_mode(path, start):
         changes = dout_edges[(dout_edges > fall) & (dout_edges < strobe)]
         if len(changes):
             margins.append(strobe - changes[-1])
+        following = dout_edges[dout_edges > strobe]
+        if len(following):
+            holds.append(following[0] - strobe)
         evaluation = evaluations[(evaluations > fall) & (evaluations < strobe)]
         if len(evaluation):
             polarity = 1.0 if sample(time, waves["sign"], evaluation[0]) > logic / 2 else -1.0
@@ -351,6 +357,8 @@ def test_mode(path, start):
     if margins:
         figures["margin_ps"] = 1e12 * min(margins)
         figures["margin_periods"] = min(margins) / ring_period
+    if holds:
+        figures["hold_ps"] = 1e12 * min(holds)
     return figures
 
 

@@ -34,31 +34,50 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 .control
 save v(dout) v(dout_b) v(inp) v(inn)
 
-* each trial starts from the operating point, decides twice and keeps the second
-* decision, which follows one of the same input as in a run of equal bits; scalars live in shell variables because every tran opens a new plot
+* One transient, paused twice a trial. Each trial decision follows a decision of
+* INP below INN by 20 mV of emf, because the latch remembers its last decision
+* and the operating point can leave the SR latch balanced. The line moves once
+* that decision has regenerated, 550 ps (seven preamp time constants) before the
+* trial edge, and the trial is read from the SR latch after its clock falls.
 set low = -0.02
 set high = 0.02
 set pins = 0
+let preset = -0.02
+let minus = -preset
+alter vtrialp dc = $&preset
+alter vtrialn dc = $&minus
 
-* bisection to 0.31 mV of emf (about 0.15 mV at the pins, 0.09 mV rms against a
+* bisection in steps down to 0.31 mV at the pins (0.09 mV rms against a
 * sigma near 2.5 mV), keeping each trial's difference at the pins, so the
 * termination's spread does not enter the offset
+let n = 0
 repeat 7
   let trial = ($low + $high) / 2
-  alter vtrialp dc = $&trial
   let opposite = -trial
+  let settle = 625e-12 + 1.6e-9 * n
+  let read = 1.7e-9 + 1.6e-9 * n
+  stop when time = $&settle
+  stop when time = $&read
+  if n eq 0
+    tran 5p 11.4n 0 5p
+  else
+    resume
+  end
+  alter vtrialp dc = $&trial
   alter vtrialn dc = $&opposite
-  tran 5p 1.7n
+  resume
   let last = length(v(dout)) - 1
   let decide = v(dout)[last] - v(dout_b)[last]
   let seen = 1e3 * (v(inp)[last] - v(inn)[last])
   set pins = "$&seen"
-  let trial = ($low + $high) / 2
   if decide > 0
     set high = $&trial
   else
     set low = $&trial
   end
+  alter vtrialp dc = $&preset
+  alter vtrialn dc = $&minus
+  let n = n + 1
 end
 
 * a search that never turned has its offset outside the range, and fails

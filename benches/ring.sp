@@ -8,17 +8,7 @@ save ring_clk latch_clk i(vring_supply) vddd_ring vdda
 let k = 0
 while k < 32
   let coarse = floor(k/8)
-  let b1 = floor(k/16)
-  let b0 = coarse - 2*b1
-  let fine = k - 8*coarse
-  let bf2 = floor(fine/4)
-  let bf1 = floor(fine/2) - 2*bf2
-  let bf0 = fine - 2*floor(fine/2)
-  alterparam code1 = $&b1
-  alterparam code0 = $&b0
-  alterparam code_f2 = $&bf2
-  alterparam code_f1 = $&bf1
-  alterparam code_f0 = $&bf0
+  alterparam code = $&k
   reset
 * the lowest coarse code runs slowest, so it runs longer
   if coarse eq 0

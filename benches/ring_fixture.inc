@@ -4,17 +4,8 @@ vlogic vddd 0 {vdd_logic}
 vanalog vdda 0 {vdd}
 
 * codes, static in a run, through 50 ohm
-.param code1=0 code0=0 code_f2=0 code_f1=0 code_f0=0
-vcoarse1 coarse1_src 0 {code1*vdd_logic}
-vcoarse0 coarse0_src 0 {code0*vdd_logic}
-vfine2 fine2_src 0 {code_f2*vdd_logic}
-vfine1 fine1_src 0 {code_f1*vdd_logic}
-vfine0 fine0_src 0 {code_f0*vdd_logic}
-rcoarse1 coarse1_src coarse1 50
-rcoarse0 coarse0_src coarse0 50
-rfine2 fine2_src fine2 50
-rfine1 fine1_src fine1 50
-rfine0 fine0_src fine0 50
+.param code = 0
+.include $ROOT/benches/ring_code.inc
 
 * TEST_EN rises at 2 ns, CLK held low in test mode
 vtest test_src 0 pulse(0 {vdd_logic} 2n 100p 100p 1 2)

@@ -9,20 +9,9 @@ vddd vddd 0 {vdd_logic}
 
 * tester: test mode on and the code static from the operating point
 .param stub_cm=2
-.param code1={floor(code/16)} code0={floor(code/8)-2*floor(code/16)}
-.param code_f2={floor(code/4)-2*floor(code/8)} code_f1={floor(code/2)-2*floor(code/4)} code_f0={code-2*floor(code/2)}
 vtest test_src 0 {vdd_logic}
 rtest test_src test_en 50
-vcoarse1 coarse1_src 0 {code1*vdd_logic}
-vcoarse0 coarse0_src 0 {code0*vdd_logic}
-vfine2 fine2_src 0 {code_f2*vdd_logic}
-vfine1 fine1_src 0 {code_f1*vdd_logic}
-vfine0 fine0_src 0 {code_f0*vdd_logic}
-rcoarse1 coarse1_src coarse1 50
-rcoarse0 coarse0_src coarse0 50
-rfine2 fine2_src fine2 50
-rfine1 fine1_src fine1 50
-rfine0 fine0_src fine0 50
+.include $ROOT/benches/ring_code.inc
 vclk clk_src 0 0
 rclk clk_src clk 50
 

@@ -108,9 +108,9 @@ unless another run is named.
      - extracted
    * - offset sigma, 50 fixed-seed mismatch samples (mV)
      - at most 4
-     - 2.44
+     - 2.34
      -
-     - 2.20
+     - 2.22
      -
      - extracted
    * - input-referred noise, .noise estimate (mV rms)
@@ -218,10 +218,24 @@ unless another run is named.
      -
      -
      - extracted, logic in Icarus
+   * - self-test, DOUT held after its sampling edge, code 26 (ps)
+     - at least 100
+     - 7297
+     - 11829
+     -
+     -
+     - extracted, logic in Icarus
    * - self-test at the top code, where the channel errs: BIST_DONE and BIST_PASS
      - high, low
      -
      - high, low (2.65 GHz)
+     -
+     -
+     - extracted, logic in Icarus
+   * - the same run, DOUT held after its sampling edge (ps)
+     - at least 100
+     -
+     - 1313
      -
      -
      - extracted, logic in Icarus
@@ -250,8 +264,13 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.44 mV at tt (50 mismatch samples), so 10 mV
-leaves 2.7 mV for the overdrive and the noise of a part at three sigma.
+1e-12). The offset has a sigma of 2.34 mV at tt (50 mismatch samples), so 10 mV
+leaves 3.0 mV for the overdrive and the noise of a part at three sigma. The offset
+testbench finds each sample's threshold after a low decision (INP below INN). The
+latch remembers its last decision, and after a high decision the threshold lies
+1.1 mV lower at tt without mismatch (one run of the offset testbench with the
+earlier decision's sign flipped, made while designing and not kept), close to the
+model's memory term (4.57 mV at the latch inputs, 1.15 mV at the line).
 
 From the model at 1.25 GHz the overdrive Vod is 1.15, 0.68, 1.77 and 1.40 mV at
 tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so

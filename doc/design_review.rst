@@ -172,8 +172,9 @@ is named.
      - serious
      - DOUT is sampled on the edge that opens the next check, eight ring periods
        after ARM falls.
-     - test-mode run, sampling margin
-     - met: 1624 ps (3.6 ring periods) at tt and 2597 ps (3.6) at ss_hot at code 26
+     - test-mode run, sampling margin and hold
+     - met: 1624 ps (3.6 ring periods) at tt and 2597 ps (3.6) at ss_hot at code 26;
+       DOUT held at least 1313 ps after its sampling edge, in the failing case
    * - 17
      - The test-mode run with the logic as transistors would take about an hour.
      - serious

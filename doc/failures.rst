@@ -458,3 +458,25 @@ and codes 26 and 31 at ss_hot and code 26 at tt run through to BIST_DONE. At
 ss_cold it still stopped, at 1.07 to 1.21 ns, with 5 ps steps; with the trapezoidal
 method the four runs of the injector legs, at ss_cold and ff_cold, ran through, so
 `make test-mode-legs` integrates that way. The CI runs keep gear.
+
+Offset trials started from a balanced SR latch
+----------------------------------------------
+
+Each bisection trial of the offset testbench was a transient of its own from the
+operating point. With the clock low both StrongARM outputs are high, so the SR latch
+holds, and the dynamic gmin stepping that the operating point needs (500 to 1600
+iterations at tt) left it at its balance point, DOUT and DOUT_B both near 0.55 V
+without mismatch. The first decision of a trial then followed no earlier decision,
+or whichever the stepping had left, and the threshold found moved with the solver:
+source stepping, which puts the latch on a rail, moved four mismatch samples at tt by
+0.6 to 1.3 mV. The latch's memory of its last decision (Vm in the model) sets the
+threshold apart by 1.1 mV at the line at tt, 0.26 mV after a low decision and
+-0.88 mV after a high one without mismatch. The operating point was also 57 % of
+each trial's time.
+
+The testbench now runs one transient per sample, paused twice a trial to set the
+line: a decision with INP 20 mV of EMF below INN, then the trial decision one clock
+period later, so every trial follows the same decision. A sample takes about 23 s of
+one core instead of 35 to 45 s. The offset sigma over 50 samples, from `signoff sim`
+of the offset bench, was 2.34 mV at tt and 2.22 mV at ss_cold (2.44 and 2.20 mV
+before).

@@ -74,10 +74,10 @@ clock rises 0.9 to 1.8 ring periods after ARM, which must then stay high for thr
 ring periods (the logic holds it for twelve). That is sooner than the two ring
 periods that the architecture gives for ARM's rise at E5, the edge that also samples
 DOUT: the latch then decides the same sign again, and any change of DOUT comes after
-ARM's own clock to output, the gate and the slicer's delay, several hundred
-picoseconds after the sampling edge. This was reasoned from the burst bench and the
-delay row; no run measures that hold margin, and the sampling flip-flop's hold
-time was not compared with it. The two clock inverters lengthen ck's
+ARM's own clock to output, the gate and the slicer's delay. The test-mode run
+measures that hold, from the sampling edge to DOUT's next change, against 100 ps,
+above the kit flip-flop's hold time of at most 0.10 ns at the slow corner for D and
+clock edges up to 0.5 ns. The two clock inverters lengthen ck's
 low phase by about 5 % of the period at the top code on slow silicon, against the
 latch clock's slower rise after a short phase there.
 
@@ -158,8 +158,10 @@ held at its stopped levels, so the line starts settled as it is 10 us after
 TEST_EN, and BIST_RST_N is released at 4 ns. The run stops when BIST_DONE rises.
 The measurement reads the flags at that instant, the ring and RING_MON periods, the
 injected difference at every evaluating edge of the latch clock with the sign
-applied, and the sampling margin: the time from DOUT's last change after ARM falls
-to the CLK_DIV edge that samples it, over every check whose decision changed DOUT.
+applied, the sampling margin, and the hold. The margin is the time from DOUT's last
+change after ARM falls to the CLK_DIV edge that samples it, over every check whose
+decision changed DOUT. The hold is the time from that edge to DOUT's next change,
+over every check.
 
 At code 26 the ring runs at 2.24 GHz at tt, below the 2.5 GHz at which the channel
 bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. At code
@@ -248,6 +250,13 @@ evaluation phase. The channel bench at 2.5 GHz, below that rate, makes 99 errors
 205 decisions at ss_hot (channel_fast_slow_errors), and none at tt. At tt no code of
 the self-test range reaches a rate at which the channel errs, which is why the
 failing case is at ss_hot. Both runs are in CI (self_test_fail, self_test_fail_done).
+
+DOUT is held for 7297 ps after its sampling edge at code 26 at tt, and 11829 ps at
+ss_hot (self_test_hold), because a good slicer's second decision at ARM's rise
+repeats the checked one and DOUT next moves at a later check. In the failing case
+the second decision corrects an unresolved check, and DOUT moves 1313 ps after the
+sampling edge (self_test_fail_hold), against the 100 ps required. These come from
+the CI run; the runs outside CI above were made before the hold was measured.
 
 Injector legs
 -------------

@@ -59,11 +59,17 @@ def test_good_run(tmp_path):
     assert figures["min_input_mv"] == pytest.approx(5.0, rel=1e-3)
     assert figures["checks"] == 30
     assert figures["changed_checks"] == 30
+    assert figures["hold_ps"] == pytest.approx(3 * 1600 + 50 + 1000, abs=10)
 
 
 def test_slow_dout_halves_the_margin(tmp_path):
     figures = measure.test_mode(self_test_record(tmp_path / "run.txt", settle=2.0e-9), 6e-9)
     assert figures["margin_ps"] == pytest.approx(1150, abs=10)
+
+
+def test_late_decision_shortens_the_hold(tmp_path):
+    figures = measure.test_mode(self_test_record(tmp_path / "run.txt", settle=4e-9, passed=False), 6e-9)
+    assert figures["hold_ps"] == pytest.approx(4000 + 3 * 1600 + 50 - 5 * 1600, abs=10)
 
 
 def test_failed_run(tmp_path):

@@ -71,7 +71,7 @@ signoff/pending.
 | delay, clock to DOUT (ps) | at most 350 | 154.2 | 268.4 | 269.7 | 98.0 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.44 | | 2.20 | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.34 | | 2.22 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
 | supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
@@ -108,9 +108,11 @@ The project's own rows, from the design review:
 | burst gate, ARM's rise to the latch clock held high (ring periods) | at most 3 | 1.18 | 1.80 | 1.76 | 0.88 | met |
 | self-test at code 26, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.24 GHz) | high, high (1.39 GHz) | | | met |
 | self-test sampling margin (ps) | at least 0 | 1624 | 2597 | | | met |
+| self-test, DOUT held after its sampling edge (ps) | at least 100 | 7297 | 11829 | | | met |
 | RING_MON period over the ring period | 255 to 257 | 256.0 | 256.0 | | | met |
 | injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.98 | | | met |
 | self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.65 GHz) | | | met |
+| the same run, DOUT held after its sampling edge (ps) | at least 100 | | 1313 | | | met |
 | wrong decisions at 2.5 GHz, below that rate | at least 1 | | 99 | | | met |
 
 The open rows stand in signoff/pending with their causes and the attempts made. Five planted faults are caught in CI: two circuit slips whose rows fail (short
@@ -157,7 +159,10 @@ failing item stands in signoff/pending.
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
 BENCH = delay, ring, preamp or model. The model testbench takes about 1 minute of
-one core a corner. .ci/run installs what CI needs and calls `make test`.
+one core a corner. .ci/run installs what CI needs and calls `make test`, which
+prints the run time of each bench after each configuration's run
+(benches/runtime.py); .ci/run then prints the whole run's wall time and
+core-minutes.
 
 ## Layout of the project
 
@@ -165,7 +170,7 @@ one core a corner. .ci/run installs what CI needs and calls `make test`.
 |---|---|
 | cells/ | one subcircuit a block, and the top cell |
 | layout/ | a KLayout script a drawn cell, the rule check (rules.py) and the snapshot script |
-| benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns) and crossings.toml (the crossing corners) |
+| benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns), runtime.py (run time of each bench) and crossings.toml (the crossing corners) |
 | model/ | the Python model of delay and error probability, its command testbench (bench.py) and its ngspice decks (model/decks) |
 | rtl/ | the self-test logic, rtl/bist.sv |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
