@@ -41,17 +41,16 @@ save v(dout) v(dout_b) v(inp) v(inn)
 * trial edge, and the trial is read from the SR latch after its clock falls.
 set low = -0.02
 set high = 0.02
-set pins = 0
 let preset = -0.02
 let minus = -preset
 alter vtrialp dc = $&preset
 alter vtrialn dc = $&minus
 
-* bisection in steps down to 0.31 mV at the pins (0.09 mV rms against a
-* sigma near 2.5 mV), keeping each trial's difference at the pins, so the
-* termination's spread does not enter the offset
+* Six trials leave a bracket 0.63 mV wide, whose middle is taken (0.18 mV rms
+* against a sigma near 2.5 mV). The first two trials give the line's gain and
+* offset, which carry it to the pins, so the termination's spread stays out.
 let n = 0
-repeat 7
+repeat 6
   let trial = ($low + $high) / 2
   let opposite = -trial
   let settle = 625e-12 + 1.6e-9 * n
@@ -59,7 +58,7 @@ repeat 7
   stop when time = $&settle
   stop when time = $&read
   if n eq 0
-    tran 5p 11.4n 0 5p
+    tran 5p 9.8n 0 5p
   else
     resume
   end
@@ -69,7 +68,12 @@ repeat 7
   let last = length(v(dout)) - 1
   let decide = v(dout)[last] - v(dout_b)[last]
   let seen = 1e3 * (v(inp)[last] - v(inn)[last])
-  set pins = "$&seen"
+  if n eq 0
+    let zero = seen
+  end
+  if n eq 1
+    let gain = (seen - zero) / trial
+  end
   if decide > 0
     set high = $&trial
   else
@@ -81,7 +85,8 @@ repeat 7
 end
 
 * a search that never turned has its offset outside the range, and fails
-let vos = $pins
+let middle = ($low + $high) / 2
+let vos = zero + gain * middle
 let lowest = $low
 let highest = $high
 if lowest < -0.0199

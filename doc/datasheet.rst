@@ -108,7 +108,7 @@ unless another run is named.
      - extracted
    * - offset sigma, 50 fixed-seed mismatch samples (mV)
      - at most 4
-     - 2.34
+     - 2.32
      -
      - 2.22
      -
@@ -264,7 +264,7 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.34 mV at tt (50 mismatch samples), so 10 mV
+1e-12). The offset has a sigma of 2.32 mV at tt (50 mismatch samples), so 10 mV
 leaves 3.0 mV for the overdrive and the noise of a part at three sigma. The offset
 testbench finds each sample's threshold after a low decision (INP below INN). The
 latch remembers its last decision, and after a high decision the threshold lies

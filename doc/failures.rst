@@ -476,7 +476,10 @@ each trial's time.
 
 The testbench now runs one transient per sample, paused twice a trial to set the
 line: a decision with INP 20 mV of EMF below INN, then the trial decision one clock
-period later, so every trial follows the same decision. A sample takes about 23 s of
-one core instead of 35 to 45 s. The offset sigma over 50 samples, from `signoff sim`
-of the offset bench, was 2.34 mV at tt and 2.22 mV at ss_cold (2.44 and 2.20 mV
-before).
+period later, so every trial follows the same decision. Six trials now take the
+middle of their last bracket, as precise as seven that took its end. A sample takes
+about 19 s of one core instead of 35 to 45 s. The offset sigma over 50 samples, from
+`signoff sim` of the offset bench, was 2.32 mV at tt and 2.22 mV at ss_cold (2.44
+and 2.20 mV before). Source stepping alone for the operating point, which the preset
+decision would allow, failed at ss_cold in 36 of 50 samples, so the solver's
+default stays.

@@ -91,7 +91,7 @@ preamp's input pair (70.4 um x 0.25 um) counts in full. The StrongARM's input pa
 (8 um x 0.13 um) and cross-coupled NMOS pair (4 um x 0.2 um) are summed at the latch
 inputs, 8.2 mV, with the cross-coupled pair at full weight as an upper bound, and
 divided by the gain. The StrongARM's PMOS pair, the preamp loads and its tail are
-left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.34 mV and
+left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.32 mV and
 2.22 mV in this release's results for the specification's offset row (50
 fixed-seed mismatch samples on the schematic), which remains the judged figure.
 

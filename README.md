@@ -71,7 +71,7 @@ signoff/pending.
 | delay, clock to DOUT (ps) | at most 350 | 154.2 | 268.4 | 269.7 | 98.0 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.34 | | 2.22 | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.32 | | 2.22 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
 | supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
