@@ -468,11 +468,11 @@ holds, and the dynamic gmin stepping that the operating point needs (500 to 1600
 iterations at tt) left it at its balance point, DOUT and DOUT_B both near 0.55 V
 without mismatch. The first decision of a trial then followed no earlier decision,
 or whichever the stepping had left, and the threshold found moved with the solver:
-source stepping, which puts the latch on a rail, moved four mismatch samples at tt by
-0.6 to 1.3 mV. The latch's memory of its last decision (Vm in the model) sets the
-threshold apart by 1.1 mV at the line at tt, 0.26 mV after a low decision and
--0.88 mV after a high one without mismatch. The operating point was also 57 % of
-each trial's time.
+source stepping, which put the latch on a rail in four mismatch samples at tt, moved
+their thresholds by 0.6 to 1.3 mV. The latch's memory of its last decision (Vm in
+the model) sets the threshold apart by 1.1 mV at the line at tt, 0.26 mV after a
+low decision and -0.88 mV after a high one without mismatch. The operating point
+was also 57 % of each trial's time.
 
 The testbench now runs one transient per sample, paused twice a trial to set the
 line: a decision with INP 20 mV of EMF below INN, then the trial decision one clock
