@@ -12,7 +12,14 @@ for the benches preamp, noise, injector, delay, divider, ring_top and ring at ea
 crossing below. The preamp, StrongARM and SR latch are their extracted layouts,
 and the other blocks are schematics. The ring_top bench runs the top code without
 mismatch here. The noise bench runs at 27 C and 125 C at every crossing, as its row
-asks, and the worse figure is given.
+asks, and the worse figure is given. The ring and ring_top rows below come from a
+second run of those two benches at every crossing, with the same command, after
+the ring code moved into a shared include (benches/ring_code.inc). Three of their
+figures differ by one in the last digit from the first run. The ring bench of the
+commit before the include gave the same figures as the second run at ff_hot_low and
+ff_slow_passives, so the include is not the cause; the cause was not looked for. The
+preamp bench was run again at ff_hot_low and ff_slow_passives and gave the figures
+below. The other rows come from the first run.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +178,7 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - ring, lowest code (GHz, at most 0.6)
-     - 0.368
+     - 0.367
      - 0.246
      - 0.544
      - 0.404
@@ -189,7 +196,7 @@ A figure marked with an asterisk misses its row's bound.
    * - ring, least coarse overlap (%, at least 1)
      - 18.8
      - 19.6
-     - 21.2
+     - 21.1
      - 20.3
      - 19.3
      - 21.1
@@ -205,7 +212,7 @@ A figure marked with an asterisk misses its row's bound.
    * - latch clock duty (%, 45 to 55)
      - 45.0 to 47.2
      - 47.4 to 57.8*
-     - 43.6* to 48.7
+     - 43.5* to 48.7
      - 33.2* to 45.9
      - 49.0 to 63.8*
      - 35.2* to 45.9
