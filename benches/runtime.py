@@ -21,13 +21,18 @@ def runs(folder):
 
 
 def by_bench(folder):
-    """Runs and seconds for each bench, keyed by the folder that holds its runs."""
-    totals = collections.defaultdict(lambda: [0, 0.0])
-    for run, seconds in runs(folder):
+    """Runs and seconds for each bench, keyed by the folder that holds its runs.
+
+    A run's folder may hold more than one log, such as a deck's and its post script's,
+    and counts once.
+    """
+    folders = collections.defaultdict(set)
+    seconds = collections.defaultdict(float)
+    for run, spent in runs(folder):
         key = run.parent.relative_to(folder).as_posix()
-        totals[key][0] += 1
-        totals[key][1] += seconds
-    return dict(totals)
+        folders[key].add(run)
+        seconds[key] += spent
+    return {key: [len(folders[key]), seconds[key]] for key in folders}
 
 
 def main(argv=None):

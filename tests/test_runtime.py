@@ -9,7 +9,7 @@ import runtime  # noqa: E402
 
 
 def run(folder, seconds, log="run"):
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     start = folder / f"{log}.log.cmd"
     end = folder / f"{log}.log"
     start.write_text("ngspice -b run.sp\n")
@@ -24,6 +24,12 @@ def test_benches_summed(tmp_path):
     run(tmp_path / "spec" / "model" / "tt", 600, log="command")
     totals = runtime.by_bench(tmp_path)
     assert totals == {"spec/offset": [2, 120.0], "spec/model": [1, 600.0]}
+
+
+def test_post_script_counts_with_its_run(tmp_path):
+    run(tmp_path / "spec" / "channel" / "tt", 300)
+    run(tmp_path / "spec" / "channel" / "tt", 6, log="post")
+    assert runtime.by_bench(tmp_path) == {"spec/channel": [1, 306.0]}
 
 
 def test_run_without_its_log_is_left_out(tmp_path):
