@@ -33,10 +33,10 @@ varm arm_src 0 pulse({vdd_logic} 0 {arm_start} 50p 50p {5.5 * ring_period} {(9 +
 rarm arm_src arm 50
 
 * the ring, the burst gate, the clock mux into the latch, and the divider
-xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd 0 ring
-xburst ring_clk arm burst_clk vddd 0 burst
+xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vdda 0 ring
+xburst ring_clk arm burst_clk vdda 0 burst
 xmux clk burst_clk test_en latch_clk vdda vddd 0 clock_mux
-xdiv ring_clk clk_div vddd 0 divider
+xdiv ring_clk clk_div vdda vddd 0 divider
 xcdiv clk_div 0 cparasitic c=10f
 
 * the latch sees a 10 mV split on the preamplifier's common mode

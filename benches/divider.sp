@@ -29,9 +29,9 @@ xbuf1 dout_y dout vdda 0 sg13g2_buf_2
 xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
-save xdut.ring_clk xdut.clk_div vddd
+save xdut.ring_clk xdut.clk_div vddd vdda
 * steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
 tran 1p 24n 0 5p
-wrdata divider.txt v(xdut.ring_clk) v(xdut.clk_div) v(vddd)
+wrdata divider.txt v(xdut.ring_clk) v(xdut.clk_div) v(vddd) v(vdda)
 .endc
 .end

@@ -167,10 +167,9 @@ def delay(path, least_edges, skip=0):
 
 def divider(path, start, least):
     """RING_CLK rising edges between successive CLK_DIV rising edges; four is right."""
-    time, waves = load(path, ["ring_clk", "clk_div", "vddd"])
-    supply = float(np.median(waves["vddd"]))
-    ring = crossings(time, waves["ring_clk"], supply / 2, +1)
-    divided = crossings(time, waves["clk_div"], supply / 2, +1)
+    time, waves = load(path, ["ring_clk", "clk_div", "vddd", "vdda"])
+    ring = crossings(time, waves["ring_clk"], float(np.median(waves["vdda"])) / 2, +1)
+    divided = crossings(time, waves["clk_div"], float(np.median(waves["vddd"])) / 2, +1)
     ring = ring[ring > start]
     divided = divided[divided > start]
     if len(divided) < least + 1:
@@ -197,7 +196,7 @@ def ring_top(path, start, least):
     time, waves = load(path, ["ring_clk", "latch_clk", "clk_div", "vddd", "vdda"])
     logic = float(np.median(waves["vddd"]))
     analog = float(np.median(waves["vdda"]))
-    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    ring = crossings(time, waves["ring_clk"], analog / 2, +1)
     ring = ring[ring > start]
     if len(ring) < least + 1:
         raise MeasureError(f"{len(ring)} RING_CLK edges after {start:.3e} s, at least {least + 1} wanted")
@@ -216,12 +215,12 @@ def ring_top(path, start, least):
 
 def ring_code(path, settle):
     """Frequency, latch clock duty and stopped current of one code's record."""
-    time, waves = load(path, ["ring_clk", "latch_clk", "i_ring", "vddd", "vdda"])
+    time, waves = load(path, ["ring_clk", "latch_clk", "i_ring", "supply", "vdda"])
     stopped = (time > 1.0e-9) & (time < 1.9e-9)
     if not stopped.any():
         raise MeasureError(f"{path} holds no record before TEST_EN")
     stopped_ua = float(-np.mean(waves["i_ring"][stopped])) * 1e6
-    edges = crossings(time, waves["ring_clk"], float(np.median(waves["vddd"])) / 2, +1)
+    edges = crossings(time, waves["ring_clk"], float(np.median(waves["supply"])) / 2, +1)
     edges = edges[edges > settle]
     if len(edges) < 5:
         return None, None, stopped_ua, False
@@ -299,7 +298,7 @@ def test_mode(path, start):
     logic = float(np.median(waves["vddd"]))
     analog = float(np.median(waves["vdda"]))
 
-    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    ring = crossings(time, waves["ring_clk"], analog / 2, +1)
     ring = ring[ring > start]
     if len(ring) < 20:
         raise MeasureError(f"{len(ring)} RING_CLK edges after {start:.3e} s")
@@ -375,7 +374,7 @@ def burst_record(path, least_falls):
     latch = waves["latch_clk"]
     falls = crossings(time, waves["arm"], logic / 2, -1)
     rises = crossings(time, waves["arm"], logic / 2, +1)
-    ring = crossings(time, waves["ring_clk"], logic / 2, +1)
+    ring = crossings(time, waves["ring_clk"], analog / 2, +1)
     if len(falls) < least_falls:
         raise MeasureError(f"{path}: {len(falls)} ARM falls, at least {least_falls} wanted")
     swept = ring[ring > falls[0]]

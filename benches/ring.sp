@@ -4,7 +4,7 @@ ring oscillator started from the stopped state at every code
 .include $ROOT/benches/ring_fixture.inc
 
 .control
-save ring_clk latch_clk i(vring_supply) vddd_ring vdda
+save ring_clk latch_clk i(vring_supply) vdda_ring vdda
 let k = 0
 while k < 32
   let coarse = floor(k/8)
@@ -17,7 +17,7 @@ while k < 32
     tran 2p 24n 0 10p
   end
   set code = "$&k"
-  wrdata ring_{$code}.txt v(ring_clk) v(latch_clk) i(vring_supply) v(vddd_ring) v(vdda)
+  wrdata ring_{$code}.txt v(ring_clk) v(latch_clk) i(vring_supply) v(vdda_ring) v(vdda)
   destroy all
   let k = k + 1
 end

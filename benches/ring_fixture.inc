@@ -1,5 +1,5 @@
 * the ring has a supply of its own here, so its stopped current can be read
-vring_supply vddd_ring 0 {vdd_logic}
+vring_supply vdda_ring 0 {vdd}
 vlogic vddd 0 {vdd_logic}
 vanalog vdda 0 {vdd}
 
@@ -18,9 +18,9 @@ rclk clk_src clk 50
 * loads RING_CLK with 13 um of gates against the mux's 18 um. The mux is driven
 * from RING_CLK here, so that the latch clock shows every ring cycle; the burst
 * testbench runs the real path at the lowest and the top code.
-xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd_ring 0 ring
+xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vdda_ring 0 ring
 xmux clk ring_clk test_en latch_clk vdda vddd 0 clock_mux
-xdiv ring_clk clk_div vddd 0 divider
+xdiv ring_clk clk_div vdda vddd 0 divider
 
 * the latch sees a 10 mV split on the preamplifier's common mode, so it keeps deciding
 vinp inp 0 0.855

@@ -14,9 +14,9 @@ xsr setb resetb dout dout_b vdda vss sr_latch
 
 * clocks
 xmux clk burst_clk test_en latch_clk vdda vddd vss clock_mux
-xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vddd vss ring
-xburst ring_clk arm burst_clk vddd vss burst
-xdiv ring_clk clk_div vddd vss divider
+xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vdda vss ring
+xburst ring_clk arm burst_clk vdda vss burst
+xdiv ring_clk clk_div vdda vddd vss divider
 
 * self-test logic
 xbist clk_div bist_rst_n dout arm sign bist_done bist_pass ring_mon vddd vss bist

@@ -230,7 +230,7 @@ def divider_record(tmp_path, ring_period, count_every, cycles=20):
     time = np.arange(0, cycles * 4 * ring_period + 5e-9, 2e-12)
     ring = square(time, ring_period, 1e-9)
     divided = square(time, count_every * ring_period, 1e-9 + 20e-12)
-    return write_wrdata(tmp_path / "divider.txt", time, [ring, divided, np.full_like(time, SUPPLY)])
+    return write_wrdata(tmp_path / "divider.txt", time, [ring, divided, np.full_like(time, SUPPLY), np.full_like(time, SUPPLY)])
 
 
 def test_divider_counts_four_ring_cycles(tmp_path):
