@@ -3,7 +3,7 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub test-mode-legs unit signoff pending test clean
+.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub test-mode-parted test-mode-legs unit signoff pending test clean
 
 # whole channel at the typical corner
 channel:
@@ -21,7 +21,7 @@ cases:
 
 # each block's shortest bench at the crossings of the ranges, outside CI; results in doc/crossings.rst
 CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives ss_cold_vddd_high ss_cold_vdda_high ff_cold_vddd_high ff_cold_vdda_high
-CROSSING_BENCHES := preamp noise injector delay divider ring_top ring
+CROSSING_BENCHES := preamp noise injector delay divider ring_top ring burst
 
 crossings:
 	@mkdir -p build/crossings
@@ -58,13 +58,21 @@ flow:
 	sh flow/run.sh
 
 # self-test runs outside CI, results in doc/self_test.rst
-# codes of the top coarse range at tt, against the channel's error-free rate
+# the passing code of the self-test rows, and the codes next to it at tt
+PASS_CODE := 24
 test-mode-sweep: layout cosim
-	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=24,25,27,28 --out build/signoff/test_mode_sweep
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=22,25,26,27 --out build/signoff/test_mode_sweep
 
 # a 10 cm open stub at the passing code
 test-mode-long-stub: layout cosim
-	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=26 --at stub_cm=10 --out build/signoff/test_mode_stub
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=$(PASS_CODE) --at stub_cm=10 --out build/signoff/test_mode_stub
+
+# VDDA and VDDD at opposite ends of their range, each way, at ss_cold
+test-mode-parted: layout cosim
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner ss_cold --at code=$(PASS_CODE) --at vdd_logic=1.32 --out build/signoff/test_mode_vddd_high > build/signoff/test_mode_vddd_high.log 2>&1 & \
+	$(SIGNOFF) sim $(CONFIG) test_mode --corner ss_cold --at code=$(PASS_CODE) --at vdd=1.32 --at vdd_logic=1.08 --out build/signoff/test_mode_vdda_high > build/signoff/test_mode_vdda_high.log 2>&1 & \
+	wait
+	@grep -h '^test_mode\|^row' build/signoff/test_mode_vddd_high.log build/signoff/test_mode_vdda_high.log
 
 # the injector's source and sink legs 1 % apart each way, at ss_cold and ff_cold
 test-mode-legs: layout cosim

@@ -213,8 +213,24 @@ def ring_top(path, start, least):
             "latch_misses": len(ring) - 1 - swung, "divider_errors": errors}
 
 
+def high_share(time, wave, level, settle):
+    """Share of time over whole cycles that a clock spends above level, in percent.
+
+    A clock that stops high or low reads 100 or 0.
+    """
+    rises = crossings(time, wave, level, +1)
+    rises = rises[rises > settle]
+    if len(rises) >= 3:
+        window = (time >= rises[0]) & (time <= rises[-1])
+    else:
+        window = time > settle
+    step = np.diff(time[window])
+    high = wave[window][:-1] > level
+    return 100 * float(np.sum(step * high) / np.sum(step))
+
+
 def ring_code(path, settle):
-    """Frequency, latch clock duty and stopped current of one code's record."""
+    """Frequency, clock duties and stopped current of one code's record."""
     time, waves = load(path, ["ring_clk", "latch_clk", "i_ring", "supply", "vdda"])
     stopped = (time > 1.0e-9) & (time < 1.9e-9)
     if not stopped.any():
@@ -223,39 +239,42 @@ def ring_code(path, settle):
     edges = crossings(time, waves["ring_clk"], float(np.median(waves["supply"])) / 2, +1)
     edges = edges[edges > settle]
     if len(edges) < 5:
-        return None, None, stopped_ua, False
+        return None, None, None, stopped_ua, False
     half = len(edges) // 2
     early = (half - 0) / (edges[half] - edges[0])
     late = (len(edges) - 1 - half) / (edges[-1] - edges[half])
     frequency = (len(edges) - 1) / (edges[-1] - edges[0])
     settled = abs(early - late) <= 0.02 * late
+    latch = high_share(time, waves["latch_clk"], float(np.median(waves["vdda"])) / 2, settle)
+    ring = high_share(time, waves["ring_clk"], float(np.median(waves["supply"])) / 2, settle)
+    return frequency, latch, ring, stopped_ua, settled
 
-    # duty as the share of time, over whole cycles, that the latch clock spends above
-    # half VDDA, so a clock that stops high or low reads 100 or 0 and fails its row
-    level = float(np.median(waves["vdda"])) / 2
-    rises = crossings(time, waves["latch_clk"], level, +1)
-    rises = rises[rises > settle]
-    if len(rises) >= 3:
-        window = (time >= rises[0]) & (time <= rises[-1])
-    else:
-        window = time > settle
-    step = np.diff(time[window])
-    high = waves["latch_clk"][window][:-1] > level
-    duty = 100 * float(np.sum(step * high) / np.sum(step))
-    return frequency, duty, stopped_ua, settled
+
+def largest_step(frequencies, low, high):
+    """Largest step between neighbouring frequencies, all sorted, that reaches into [low, high].
+
+    A step that crosses either end counts. Frequencies at or below zero are left out.
+    """
+    ordered = np.sort(np.asarray(frequencies, dtype=float))
+    ordered = ordered[ordered > 0]
+    steps = [b / a - 1 for a, b in zip(ordered[:-1], ordered[1:]) if b >= low and a <= high]
+    if not steps:
+        raise MeasureError(f"no two codes reach into {low / 1e9:g} to {high / 1e9:g} GHz")
+    return 100 * max(steps)
 
 
 def ring(folder, settle, codes=32, fines=8):
     """Range, coarse overlap, start and duty over every code of the ring bench."""
     frequency = np.full(codes, np.nan)
     duty = np.full(codes, np.nan)
+    ring_duty = np.full(codes, np.nan)
     stopped = np.zeros(codes)
     unsettled = 0
     for code in range(codes):
-        f, d, i, ok = ring_code(f"{folder}/ring_{code}.txt", settle)
+        f, d, r, i, ok = ring_code(f"{folder}/ring_{code}.txt", settle)
         stopped[code] = i
         if f is not None:
-            frequency[code], duty[code] = f, d
+            frequency[code], duty[code], ring_duty[code] = f, d, r
             unsettled += 0 if ok else 1
     live = ~np.isnan(frequency)
     if not live.any():
@@ -278,6 +297,9 @@ def ring(folder, settle, codes=32, fines=8):
         "unsettled_codes": unsettled,
         "duty_min_pct": float(np.nanmin(duty)),
         "duty_max_pct": float(np.nanmax(duty)),
+        "ring_clk_duty_min_pct": float(np.nanmin(ring_duty)),
+        "ring_clk_duty_max_pct": float(np.nanmax(ring_duty)),
+        "step_max_pct": largest_step(frequency[live], 0.6e9, 2.5e9),
         "stopped_ua": float(np.max(np.abs(stopped))),
     })
     return figures
@@ -438,6 +460,176 @@ def burst_record(path, least_falls):
             "falls": len(falls), "gap_pct": 100 * float(np.max(gaps)), "ghz": 1e-9 / period}
 
 
+def phases(time, wave, level, start, stop=None):
+    """High and low phases of a clock after start, each as (begin, end)."""
+    rises = crossings(time, wave, level, +1)
+    falls = crossings(time, wave, level, -1)
+    if stop is not None:
+        rises, falls = rises[rises < stop], falls[falls < stop]
+    edges = sorted([(t, +1) for t in rises[rises > start]] + [(t, -1) for t in falls[falls > start]])
+    high = [(a, b) for (a, edge), (b, _) in zip(edges[:-1], edges[1:]) if edge > 0]
+    low = [(a, b) for (a, edge), (b, _) in zip(edges[:-1], edges[1:]) if edge < 0]
+    return high, low
+
+
+def settled(time, wave, begin, end, pick):
+    """The extreme that pick chooses over the middle half of a phase, clear of both edges."""
+    span = end - begin
+    window = (time >= begin + span / 4) & (time <= end - span / 4)
+    if not window.any():
+        return float(np.interp((begin + end) / 2, time, wave))
+    return float(pick(wave[window]))
+
+
+def average(time, wave, begin, end):
+    """Mean of a wave over a window, by the trapezoidal rule on the simulator's steps."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    values = np.interp(points, time, wave)
+    return float(np.trapezoid(values, points) / (end - begin))
+
+
+def divided_clock(time, ring, q2b, clk_div, analog, logic, start, least, stop=None):
+    """Miscounts, shifter delay, duty and levels of CLK_DIV at one ring rate.
+
+    CLK_DIV follows the divider's q2b, so each edge of CLK_DIV is timed from the
+    last edge of q2b in the same direction. A rising edge clocks the logic.
+    """
+    ring_edges = crossings(time, ring, analog / 2, +1)
+    ring_edges = ring_edges[ring_edges > start]
+    if stop is None:
+        stop = time[-1]
+    ring_edges = ring_edges[ring_edges < stop]
+    divided = crossings(time, clk_div, logic / 2, +1)
+    divided = divided[(divided > start) & (divided < stop)]
+    if len(divided) < least + 1:
+        raise MeasureError(f"{len(divided)} CLK_DIV edges after {start:.3e} s, at least {least + 1} wanted")
+    high, low = phases(time, clk_div, logic / 2, start, stop)
+    if len(high) < least or len(low) < least:
+        raise MeasureError(f"{len(high)} high and {len(low)} low CLK_DIV phases, at least {least} of each wanted")
+
+    delays = {}
+    for edge in (+1, -1):
+        source = crossings(time, q2b, analog / 2, edge)
+        target = crossings(time, clk_div, logic / 2, edge)
+        target = target[(target > start) & (target < stop)]
+        if len(target) == 0 or not np.any(source < target[0]):
+            raise MeasureError("a CLK_DIV edge comes before any edge of the divider's q2b")
+        delays[edge] = [t - source[source < t][-1] for t in target]
+
+    duty = []
+    for begin, end in high:
+        following = divided[divided > end]
+        if len(following):
+            duty.append(100 * (end - begin) / (following[0] - begin))
+    return {"errors": miscounts(ring_edges, divided),
+            "cycles": len(divided) - 1,
+            "ghz": 1e-9 * (len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0]),
+            "shifter_ps": 1e12 * max(delays[+1]),
+            "shifter_min_ps": 1e12 * min(delays[+1]),
+            "shifter_fall_ps": 1e12 * max(delays[-1]),
+            "duty_min_pct": min(duty),
+            "duty_max_pct": max(duty),
+            "low_pct": 100 * max(settled(time, clk_div, a, b, np.max) for a, b in low) / logic,
+            "high_pct": 100 * min(settled(time, clk_div, a, b, np.min) for a, b in high) / logic}
+
+
+def crossing(path, start, least=8, window=100e-12, guard=20e-12):
+    """Figures of the crossings between VDDA and VDDD.
+
+    CLK_DIV at the self-test's top rate and at the ring's top rate; ARM's levels at the
+    burst gate's input inverter; DOUT sampled by the kit flip-flop on VDDD; the offset
+    and the switch gate levels of the injector that SIGN drives, each sign read over
+    a window that ends a guard before SIGN's next edge, against 10 mV x VDDA / 1.2 V.
+    """
+    columns = ["ring_clk", "q2b", "clk_div", "dout", "dout_sampled", "arm", "armb", "sign",
+               "inp", "inn", "source_inp_b", "source_inn_b", "sink_inp", "sink_inn",
+               "ring_top", "q2b_top", "clk_div_top", "i_shift", "vdda", "vddd"]
+    time, waves = load(path, columns)
+    logic = float(np.median(waves["vddd"]))
+    analog = float(np.median(waves["vdda"]))
+
+    # clk_div at both rates; the top ring clock stops before the record ends
+    main = divided_clock(time, waves["ring_clk"], waves["q2b"], waves["clk_div"],
+                         analog, logic, start, least)
+    top_edges = crossings(time, waves["ring_top"], analog / 2, -1)
+    if len(top_edges) == 0:
+        raise MeasureError("the top-rate ring clock never falls")
+    halt = top_edges[-1]
+    if time[-1] - halt < 1.5e-9:
+        raise MeasureError("the record ends less than 1.5 ns after the top-rate ring clock stops")
+    top = divided_clock(time, waves["ring_top"], waves["q2b_top"], waves["clk_div_top"],
+                        analog, logic, start, least, stop=halt)
+    quiet = time > halt + 1e-9
+    static_na = -1e9 * float(np.mean(waves["i_shift"][quiet]))
+
+    # arm at the burst gate's input inverter
+    arm_high, arm_low = phases(time, waves["arm"], logic / 2, start)
+    if len(arm_high) < least // 2 or len(arm_low) < least // 2:
+        raise MeasureError(f"{len(arm_high)} high and {len(arm_low)} low ARM phases, "
+                           f"at least {least // 2} of each wanted")
+    arm_low_pct = 100 * max(settled(time, waves["armb"], a, b, np.max) for a, b in arm_high) / analog
+    arm_high_pct = 100 * min(settled(time, waves["armb"], a, b, np.min) for a, b in arm_low) / analog
+
+    # dout, launched on one CLK_DIV edge and sampled on the next
+    edges = crossings(time, waves["clk_div"], logic / 2, +1)
+    edges = edges[edges > start]
+    at_edge = sample(time, waves["dout"], edges[:-1])
+    captured = sample(time, waves["dout_sampled"], edges[:-1] + 0.9 * np.diff(edges))
+    expected = at_edge > analog / 2
+    if expected.all() or not expected.any():
+        raise MeasureError("DOUT holds one level at every sampling edge")
+    full = (at_edge < 0.1 * analog) | (at_edge > 0.9 * analog)
+    wrong = ~full | ((captured > logic / 2) != expected)
+
+    # sign into the injector, each phase read at its end
+    sign_high, sign_low = phases(time, waves["sign"], logic / 2, start)
+    if len(sign_high) < 2 or len(sign_low) < 2:
+        raise MeasureError(f"{len(sign_high)} high and {len(sign_low)} low SIGN phases, at least 2 of each wanted")
+    law = 10e-3 * analog / 1.2
+    difference = waves["inp"] - waves["inn"]
+
+    def level(name, end):
+        return average(time, waves[name], end - guard - window, end - guard)
+
+    errors = {+1: [], -1: []}
+    lows, highs = [], []
+    for polarity, spans in ((+1, sign_high), (-1, sign_low)):
+        on = ("source_inp_b", "sink_inp") if polarity > 0 else ("source_inn_b", "sink_inn")
+        off = ("sink_inn", "source_inn_b") if polarity > 0 else ("sink_inp", "source_inp_b")
+        for _, end in spans:
+            offset = polarity * average(time, difference, end - guard - window, end - guard)
+            errors[polarity].append(100 * abs(offset - law) / law)
+            lows += [level(name, end) for name in on]
+            highs += [level(name, end) for name in off]
+
+    return {"rate_ghz": main["ghz"],
+            "clk_div_errors": main["errors"] + top["errors"],
+            "clk_div_cycles": main["cycles"],
+            "shifter_ps": main["shifter_ps"],
+            "shifter_min_ps": min(main["shifter_min_ps"], top["shifter_min_ps"]),
+            "shifter_fall_ps": main["shifter_fall_ps"],
+            "duty_min_pct": min(main["duty_min_pct"], top["duty_min_pct"]),
+            "duty_max_pct": max(main["duty_max_pct"], top["duty_max_pct"]),
+            "clk_div_low_pct": max(main["low_pct"], top["low_pct"]),
+            "clk_div_high_pct": min(main["high_pct"], top["high_pct"]),
+            "top_ghz": top["ghz"],
+            "top_errors": top["errors"],
+            "top_cycles": top["cycles"],
+            "top_shifter_ps": top["shifter_ps"],
+            "top_duty_min_pct": top["duty_min_pct"],
+            "top_duty_max_pct": top["duty_max_pct"],
+            "shifter_static_na": static_na,
+            "arm_low_pct": arm_low_pct,
+            "arm_high_pct": arm_high_pct,
+            "dout_wrong": int(np.count_nonzero(wrong)),
+            "dout_captures": len(wrong),
+            "sign_positive_law_pct": max(errors[+1]),
+            "sign_negative_law_pct": max(errors[-1]),
+            "switch_low_pct": 100 * max(lows) / analog,
+            "switch_high_pct": 100 * min(highs) / analog}
+
+
 def burst(folder, least_falls, codes=("low", "top")):
     """Figures of the burst bench over its records, one a ring code."""
     records = {code: burst_record(f"{folder}/burst_{code}.txt", least_falls) for code in codes}
@@ -467,7 +659,7 @@ def burst(folder, least_falls, codes=("low", "top")):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["burst", "channel", "delay", "divider", "ring", "ring_top", "test_mode"])
+    parser.add_argument("kind", choices=["burst", "channel", "crossing", "delay", "divider", "ring", "ring_top", "test_mode"])
     parser.add_argument("path")
     parser.add_argument("--rate", type=float)
     parser.add_argument("--bits", type=int)
@@ -486,6 +678,8 @@ def main(argv=None):
             figures = ring(args.path, args.start)
         elif args.kind == "divider":
             figures = divider(args.path, args.start, args.cycles)
+        elif args.kind == "crossing":
+            figures = crossing(args.path, args.start, args.cycles)
         elif args.kind == "burst":
             figures = burst(args.path, args.falls)
         elif args.kind == "ring_top":

@@ -13,14 +13,13 @@ rtest test_src test_en 50
 vclk clk_src 0 0
 rclk clk_src clk 50
 
-* the ring with the clock mux into the StrongARM, and the divider
+* the ring with the clock mux into the StrongARM
 * In the top cell the burst gate sits between the ring and the mux, and its input
 * loads RING_CLK with 13 um of gates against the mux's 18 um. The mux is driven
 * from RING_CLK here, so that the latch clock shows every ring cycle; the burst
 * testbench runs the real path at the lowest and the top code.
 xring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vdda_ring 0 ring
 xmux clk ring_clk test_en latch_clk vdda vddd 0 clock_mux
-xdiv ring_clk clk_div vdda vddd 0 divider
 
 * the latch sees a 10 mV split on the preamplifier's common mode, so it keeps deciding
 vinp inp 0 0.855
@@ -28,6 +27,3 @@ vinn inn 0 0.845
 xlatch inp inn latch_clk setb resetb vdda 0 strongarm
 xcs setb 0 cparasitic c=2f
 xcr resetb 0 cparasitic c=2f
-
-* the self-test logic's clock input, its boundary flip-flops and clock tree, estimated
-xcdiv clk_div 0 cparasitic c=10f

@@ -41,8 +41,7 @@ cmon ring_mon 0 1p
 
 * the ring starts from its stopped levels, held only through the operating point,
 * because with TEST_EN high its operating point is the unstable balance of every stage
-.ic v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd} v(xdut.xring.n4)=0
-+ v(xdut.xring.n5)={vdd} v(xdut.xring.ac)=0 v(xdut.xring.sh)={vdd}
+.ic v(xdut.xring.n1)={vdd} v(xdut.xring.n2)=0 v(xdut.xring.n3)={vdd} v(xdut.xring.n4)=0 v(xdut.xring.n5)={vdd}
 
 .control
 save xdut.ring_clk xdut.latch_clk xdut.clk_div xdut.arm xdut.sign dout inp inn bist_done bist_pass ring_mon vddd vdda

@@ -1,111 +1,182 @@
 .subckt ring test_en coarse1 coarse0 fine2 fine1 fine0 ring_clk vdda vss
 
-* code inverters: the dac legs are pmos, on when their gate is low
-xmi1p c1b coarse1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u   ; static, minimum
-xmi1n c1b coarse1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmi0p c0b coarse0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xmi0n c0b coarse0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmf2p f2b fine2 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xmf2n f2b fine2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmf1p f1b fine1 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xmf1n f1b fine1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmf0p f0b fine0 vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xmf0n f0b fine0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmtep enb test_en vdda vdda sg13_lv_pmos w=0.6u l=0.13u
-xmten enb test_en vss vss sg13_lv_nmos w=0.3u l=0.13u
+* enables
+xienb enb test_en vdda vss sg13g2_inv_1
+xien en enb vdda vss sg13g2_inv_1
+xic1 c1b coarse1 vdda vss sg13g2_inv_1
+xic0 c0b coarse0 vdda vss sg13g2_inv_1
 
-* current dac on vddd
-* Every leg is a pmos whose gate is driven to VSS when it is on, so the current
-* is set by VDDD and the process alone, never by the VDDA bias.
-xmd0 vring vss vdda vdda sg13_lv_pmos w=0.7u l=2u           ; base leg: 0.55 GHz at ff_cold, lowest code
-xmdc0 vring c0b vdda vdda sg13_lv_pmos w=0.75u l=2u         ; coarse0 step
-xmdc1 vring c1b vdda vdda sg13_lv_pmos w=2.6u l=2u          ; coarse1 step, three coarse0 steps and more
+* coarse code, one bank at a time
+xk0 k0 enb coarse1 coarse0 vdda vss sg13g2_nor3_1
+xk1 k1 enb coarse1 c0b vdda vss sg13g2_nor3_1
+xk2 k2 enb c1b coarse0 vdda vss sg13g2_nor3_1
+xk3 k3 enb c1b c0b vdda vss sg13g2_nor3_1
+xk0b k0b k0 vdda vss sg13g2_inv_1
+xk1b k1b k1 vdda vss sg13g2_inv_1
+xk2b k2b k2 vdda vss sg13g2_inv_1
+xk3b k3b k3 vdda vss sg13g2_inv_1
 
-* fine bank at every coarse code, binary, 0.2 to 0.9 of the base leg
-xmda0 vring f0b vdda vdda sg13_lv_pmos w=0.15u l=2u
-xmda1 vring f1b vdda vdda sg13_lv_pmos w=0.3u l=2u
-xmda2 vring f2b vdda vdda sg13_lv_pmos w=0.6u l=2u
+* fine code as a thermometer, t1 to t7, and its complement
+xt1 t1 fine0 fine1 fine2 vdda vss sg13g2_or3_1
+xt2 t2 fine1 fine2 vdda vss sg13g2_or2_1
+xt3 t3 fine1 fine0 fine2 vdda vss sg13g2_a21o_1
+xt4 t4 t4b vdda vss sg13g2_inv_1
+xt5 t5 t5b vdda vss sg13g2_inv_1
+xt6 t6 fine1 fine2 vdda vss sg13g2_and2_1
+xt7 t7 fine0 fine1 fine2 vdda vss sg13g2_and3_1
+xt1b t1b t1 vdda vss sg13g2_inv_1
+xt2b t2b t2 vdda vss sg13g2_inv_1
+xt3b t3b t3 vdda vss sg13g2_inv_1
+xt4b t4b fine2 vdda vss sg13g2_inv_1
+xt5b t5b fine1 fine0 fine2 vdda vss sg13g2_o21ai_1
+xt6b t6b t6 vdda vss sg13g2_inv_1
+xt7b t7b t7 vdda vss sg13g2_inv_1
 
-* fine bank added by coarse0, 1.5 times the common bank
-xmdb0 bank0 f0b vdda vdda sg13_lv_pmos w=0.225u l=2u
-xmdb1 bank0 f1b vdda vdda sg13_lv_pmos w=0.45u l=2u
-xmdb2 bank0 f2b vdda vdda sg13_lv_pmos w=0.9u l=2u
-xmdbs vring c0b bank0 vdda sg13_lv_pmos w=2u l=0.13u        ; switch, small drop
+* dac
+* Each code of a bank adds one leg pair to the bank's base, so the frequency of
+* every code is set on its own: steps of about 10 % over the whole range, and a
+* wide last leg that takes the top code to nearly the bare ring's speed. Every
+* leg's gate is driven to a rail, so its current depends on VDDA and the process
+* alone, and the nmos of a pair matches the pmos's conductance, which centres
+* the swing near half VDDA. A bank's legs share a switch at each rail, with a sixth
+* of the legs' resistance in the lower banks and a third in the top bank.
 
-* fine bank added by coarse1, 5.3 times the common bank
-xmdc0f bank1 f0b vdda vdda sg13_lv_pmos w=0.8u l=2u
-xmdc1f bank1 f1b vdda vdda sg13_lv_pmos w=1.6u l=2u
-xmdc2f bank1 f2b vdda vdda sg13_lv_pmos w=3.2u l=2u
-xmdcs vring c1b bank1 vdda sg13_lv_pmos w=4u l=0.13u        ; switch, small drop
+* bank 0, codes 0 to 7
+xsp0 sp0 k0b vdda vdda sg13_lv_pmos w=5u l=0.13u
+xsn0 sn0 k0 vss vss sg13_lv_nmos w=1.9u l=0.13u
+xp00 vring vss sp0 vdda sg13_lv_pmos w=0.199u l=0.13u
+xn00 vgnd vdda sn0 vss sg13_lv_nmos w=0.15u l=0.304u
+xp01 vring t1b sp0 vdda sg13_lv_pmos w=0.15u l=1.741u
+xn01 vgnd t1 sn0 vss sg13_lv_nmos w=0.15u l=5.417u
+xp02 vring t2b sp0 vdda sg13_lv_pmos w=0.15u l=0.675u
+xn02 vgnd t2 sn0 vss sg13_lv_nmos w=0.15u l=2.099u
+xp03 vring t3b sp0 vdda sg13_lv_pmos w=0.15u l=0.718u
+xn03 vgnd t3 sn0 vss sg13_lv_nmos w=0.15u l=2.233u
+xp04 vring t4b sp0 vdda sg13_lv_pmos w=0.15u l=0.621u
+xn04 vgnd t4 sn0 vss sg13_lv_nmos w=0.15u l=1.931u
+xp05 vring t5b sp0 vdda sg13_lv_pmos w=0.15u l=0.141u
+xn05 vgnd t5 sn0 vss sg13_lv_nmos w=0.15u l=0.437u
+xp06 vring t6b sp0 vdda sg13_lv_pmos w=0.15u l=0.349u
+xn06 vgnd t6 sn0 vss sg13_lv_nmos w=0.15u l=1.086u
+xp07 vring t7b sp0 vdda sg13_lv_pmos w=0.337u l=0.13u
+xn07 vgnd t7 sn0 vss sg13_lv_nmos w=0.157u l=0.13u
 
-* full-on leg of the top coarse code: coarse1 and coarse0 in series, then the
-* fine bits; fine2 turns on a wide short leg, so codes 3.4 to 3.7 run near
-* bare-stage speed (vring 30 mV below VDDD at ss_hot), fine0 and fine1 grade 3.0 to 3.3
-xmdt1 top c1b vdda vdda sg13_lv_pmos w=40u l=0.13u ng=10   ; wide: 30 mV drop at 380 uA, ss_hot
-xmdt0 top2 c0b top vdda sg13_lv_pmos w=40u l=0.13u ng=10
-xmdt3 vring f0b top2 vdda sg13_lv_pmos w=0.5u l=0.5u         ; long, a fine step at the top code
-xmdt4 vring f1b top2 vdda sg13_lv_pmos w=1u l=0.5u
-xmdt5 vring f2b top2 vdda sg13_lv_pmos w=30u l=0.13u ng=6   ; full on
+* bank 1, codes 8 to 15
+xsp1 sp1 k1b vdda vdda sg13_lv_pmos w=9.1u l=0.13u ng=2
+xsn1 sn1 k1 vss vss sg13_lv_nmos w=3.3u l=0.13u
+xp10 vring vss sp1 vdda sg13_lv_pmos w=0.448u l=0.13u
+xn10 vgnd vdda sn1 vss sg13_lv_nmos w=0.208u l=0.13u
+xp11 vring t1b sp1 vdda sg13_lv_pmos w=0.15u l=0.546u
+xn11 vgnd t1 sn1 vss sg13_lv_nmos w=0.15u l=1.699u
+xp12 vring t2b sp1 vdda sg13_lv_pmos w=0.171u l=0.13u
+xn12 vgnd t2 sn1 vss sg13_lv_nmos w=0.15u l=0.355u
+xp13 vring t3b sp1 vdda sg13_lv_pmos w=0.15u l=0.231u
+xn13 vgnd t3 sn1 vss sg13_lv_nmos w=0.15u l=0.719u
+xp14 vring t4b sp1 vdda sg13_lv_pmos w=0.296u l=0.13u
+xn14 vgnd t4 sn1 vss sg13_lv_nmos w=0.15u l=0.205u
+xp15 vring t5b sp1 vdda sg13_lv_pmos w=0.15u l=0.18u
+xn15 vgnd t5 sn1 vss sg13_lv_nmos w=0.15u l=0.559u
+xp16 vring t6b sp1 vdda sg13_lv_pmos w=0.15u l=0.137u
+xn16 vgnd t6 sn1 vss sg13_lv_nmos w=0.15u l=0.426u
+xp17 vring t7b sp1 vdda sg13_lv_pmos w=0.226u l=0.13u
+xn17 vgnd t7 sn1 vss sg13_lv_nmos w=0.15u l=0.269u
 
-xcd vring vss cap_cmim w=6u l=6u                            ; about 55 fF, holds vring over a cycle
+* bank 2, codes 16 to 23
+xsp2 sp2 k2b vdda vdda sg13_lv_pmos w=60.3u l=0.13u ng=12
+xsn2 sn2 k2 vss vss sg13_lv_nmos w=27.7u l=0.13u ng=6
+xp20 vring vss sp2 vdda sg13_lv_pmos w=1.031u l=0.13u
+xn20 vgnd vdda sn2 vss sg13_lv_nmos w=0.479u l=0.13u
+xp21 vring t1b sp2 vdda sg13_lv_pmos w=0.768u l=0.13u
+xn21 vgnd t1 sn2 vss sg13_lv_nmos w=0.357u l=0.13u
+xp22 vring t2b sp2 vdda sg13_lv_pmos w=0.168u l=0.13u
+xn22 vgnd t2 sn2 vss sg13_lv_nmos w=0.15u l=0.361u
+xp23 vring t3b sp2 vdda sg13_lv_pmos w=0.247u l=0.13u
+xn23 vgnd t3 sn2 vss sg13_lv_nmos w=0.15u l=0.245u
+xp24 vring t4b sp2 vdda sg13_lv_pmos w=0.33u l=0.13u
+xn24 vgnd t4 sn2 vss sg13_lv_nmos w=0.154u l=0.13u
+xp25 vring t5b sp2 vdda sg13_lv_pmos w=0.425u l=0.13u
+xn25 vgnd t5 sn2 vss sg13_lv_nmos w=0.197u l=0.13u
+xp26 vring t6b sp2 vdda sg13_lv_pmos w=0.57u l=0.13u
+xn26 vgnd t6 sn2 vss sg13_lv_nmos w=0.265u l=0.13u
+xp27 vring t7b sp2 vdda sg13_lv_pmos w=6.516u l=0.13u
+xn27 vgnd t7 sn2 vss sg13_lv_nmos w=3.03u l=0.13u
+
+* bank 3, codes 24 to 31
+xsp3 sp3 k3b vdda vdda sg13_lv_pmos w=170.6u l=0.13u ng=34
+xsn3 sn3 k3 vss vss sg13_lv_nmos w=79.3u l=0.13u ng=16
+xp30 vring vss sp3 vdda sg13_lv_pmos w=4.062u l=0.13u
+xn30 vgnd vdda sn3 vss sg13_lv_nmos w=1.889u l=0.13u
+xp31 vring t1b sp3 vdda sg13_lv_pmos w=0.818u l=0.13u
+xn31 vgnd t1 sn3 vss sg13_lv_nmos w=0.38u l=0.13u
+xp32 vring t2b sp3 vdda sg13_lv_pmos w=1.107u l=0.13u
+xn32 vgnd t2 sn3 vss sg13_lv_nmos w=0.515u l=0.13u
+xp33 vring t3b sp3 vdda sg13_lv_pmos w=1.478u l=0.13u
+xn33 vgnd t3 sn3 vss sg13_lv_nmos w=0.687u l=0.13u
+xp34 vring t4b sp3 vdda sg13_lv_pmos w=4.908u l=0.13u
+xn34 vgnd t4 sn3 vss sg13_lv_nmos w=2.282u l=0.13u
+xp35 vring t5b sp3 vdda sg13_lv_pmos w=4.848u l=0.13u
+xn35 vgnd t5 sn3 vss sg13_lv_nmos w=2.254u l=0.13u
+xp36 vring t6b sp3 vdda sg13_lv_pmos w=9.083u l=0.13u ng=2
+xn36 vgnd t6 sn3 vss sg13_lv_nmos w=4.223u l=0.13u
+xp37 vring t7b sp3 vdda sg13_lv_pmos w=30.575u l=0.13u ng=6
+xn37 vgnd t7 sn3 vss sg13_lv_nmos w=14.218u l=0.13u ng=3
+
+* rails
+* Stopped, the rails are tied to the supplies, so every node of the ring rests at
+* a rail with no current.
+xtiep vring en vdda vdda sg13_lv_pmos w=1u l=0.13u
+xtien vgnd enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcr vring vss cap_cmim w=10u l=10u                          ; about 150 fF, holds vring over a cycle
+xcg vgnd vss cap_cmim w=10u l=10u
 
 * stage 1, stop gate
-* A low test_en forces n1 high and gates the feed-forward inputs that cross it,
-* so the stopped ring rests at the rails and draws no current.
-xm1pa n1 n5 vring vdda sg13_lv_pmos w=1u l=0.13u
-xm1pb n1 n3 vring vdda sg13_lv_pmos w=0.5u l=0.13u          ; feed-forward, half strength
-xm1pe n1 test_en vring vdda sg13_lv_pmos w=0.3u l=0.13u     ; holds n1 high when stopped
-xm1na n1 n5 n1s vss sg13_lv_nmos w=1u l=0.13u               ; doubled for the series stack
-xm1nb n1 n3 n1s vss sg13_lv_nmos w=0.5u l=0.13u
-xm1ne n1s test_en vss vss sg13_lv_nmos w=2u l=0.13u         ; wide, little drop in the stack
+* A low en forces n1 high and the gated feed-forward inputs cut the paths that
+* would fight it, so the stopped ring draws no current.
+xm1pa n1 n5 vring vdda sg13_lv_pmos w=3u l=0.13u
+xm1pb n1 n3 vring vdda sg13_lv_pmos w=1.5u l=0.13u          ; feed-forward, half strength
+xm1pe n1 en vring vdda sg13_lv_pmos w=0.5u l=0.13u
+xm1na n1 n5 n1s vss sg13_lv_nmos w=3u l=0.13u               ; doubled for the stack
+xm1nb n1 n3 n1s vss sg13_lv_nmos w=1.5u l=0.13u
+xm1ne n1s en vgnd vss sg13_lv_nmos w=6u l=0.13u
 
 * stage 2
-xm2pa n2 n1 vring vdda sg13_lv_pmos w=1u l=0.13u
-xm2pb n2 n4 n2s vdda sg13_lv_pmos w=1u l=0.13u              ; feed-forward, gated while stopped
-xm2pe n2s enb vring vdda sg13_lv_pmos w=1u l=0.13u
-xm2na n2 n1 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm2nb n2 n4 vss vss sg13_lv_nmos w=0.25u l=0.13u
+xm2pa n2 n1 vring vdda sg13_lv_pmos w=3u l=0.13u
+xm2pb n2 n4 n2s vdda sg13_lv_pmos w=3u l=0.13u              ; feed-forward, gated while stopped
+xm2pe n2s enb vring vdda sg13_lv_pmos w=3u l=0.13u
+xm2na n2 n1 vgnd vss sg13_lv_nmos w=1.5u l=0.13u
+xm2nb n2 n4 vgnd vss sg13_lv_nmos w=0.75u l=0.13u
 
 * stage 3
-xm3pa n3 n2 vring vdda sg13_lv_pmos w=1u l=0.13u
-xm3pb n3 n5 vring vdda sg13_lv_pmos w=0.5u l=0.13u
-xm3na n3 n2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm3nb n3 n5 n3s vss sg13_lv_nmos w=0.5u l=0.13u             ; feed-forward, gated while stopped
-xm3ne n3s test_en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xm3pa n3 n2 vring vdda sg13_lv_pmos w=3u l=0.13u
+xm3pb n3 n5 vring vdda sg13_lv_pmos w=1.5u l=0.13u
+xm3na n3 n2 vgnd vss sg13_lv_nmos w=1.5u l=0.13u
+xm3nb n3 n5 n3s vss sg13_lv_nmos w=1.5u l=0.13u             ; feed-forward, gated while stopped
+xm3ne n3s en vgnd vss sg13_lv_nmos w=1.5u l=0.13u
 
-* stage 4
-xm4pa n4 n3 vring vdda sg13_lv_pmos w=1u l=0.13u
-xm4pb n4 n1 vring vdda sg13_lv_pmos w=0.5u l=0.13u
-xm4na n4 n3 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm4nb n4 n1 vss vss sg13_lv_nmos w=0.25u l=0.13u
+* stage 4, twice the others for the output inverter's load
+xm4pa n4 n3 vring vdda sg13_lv_pmos w=6u l=0.13u
+xm4pb n4 n1 vring vdda sg13_lv_pmos w=3u l=0.13u
+xm4na n4 n3 vgnd vss sg13_lv_nmos w=3u l=0.13u
+xm4nb n4 n1 vgnd vss sg13_lv_nmos w=1.5u l=0.13u
 
 * stage 5
-xm5pa n5 n4 vring vdda sg13_lv_pmos w=1u l=0.13u
-xm5pb n5 n2 vring vdda sg13_lv_pmos w=0.5u l=0.13u
-xm5na n5 n4 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xm5nb n5 n2 vss vss sg13_lv_nmos w=0.25u l=0.13u
+xm5pa n5 n4 vring vdda sg13_lv_pmos w=3u l=0.13u
+xm5pb n5 n2 vring vdda sg13_lv_pmos w=1.5u l=0.13u
+xm5na n5 n4 vgnd vss sg13_lv_nmos w=1.5u l=0.13u
+xm5nb n5 n2 vgnd vss sg13_lv_nmos w=0.75u l=0.13u
 
-* level restore to vddd
-* n4 swings from VSS to vring, 0.6 V at the lowest code, too little to switch a
-* ratioed level shifter at ss_cold. It is coupled through a capacitor into an
-* inverter held at its own threshold by a long feedback gate, which needs no
-* particular swing and crosses near the middle of the one it gets.
-xcc n4 ac cap_cmim w=7u l=7u                                ; about 75 fF, so n4's swing reaches ac nearly whole
-xmri sh ac vdda vdda sg13_lv_pmos w=3u l=0.13u              ; 2u left sh at 0.22 to 0.85 V at ss_cold, top code; 4u slows the ring 4 %
-xmrn sh ac vss vss sg13_lv_nmos w=1.5u l=0.13u
-xmfn ac test_en sh vss sg13_lv_nmos w=0.3u l=1u             ; feedback gate, long and weak, open while stopped
-xmfp ac enb sh vdda sg13_lv_pmos w=0.3u l=1u
-xmst ac enb vss vss sg13_lv_nmos w=0.3u l=0.13u             ; stopped: ac low, sh high, no current
-
-* output buffer
-* A fanout of two a stage keeps the edges short enough at ss_cold (78 ps a
-* fanout-three inverter there) for the latch clock to toggle at the top code.
-* sh swings only about 0.25 to 0.82 V at ss_cold at the top code, so ob's
-* threshold must sit near its middle: 7u/3u or 8u/4u here stopped the clock.
-xmb1p ob sh vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2        ; fanout two from sh
-xmb1n ob sh vss vss sg13_lv_nmos w=3u l=0.13u
-xmb2p ring_clk ob vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2     ; drives the mux and the divider
-xmb2n ring_clk ob vss vss sg13_lv_nmos w=4u l=0.13u
+* output
+* n4 swings between vgnd and vring about half VDDA, so a plain inverter on VDDA
+* restores it. Three stages at a fanout of two keep every edge short at the top
+* code on slow silicon, where a slow edge turns the stages' threshold mismatch
+* into duty: two stages at a fanout of three gave 44 to 56 % over 20 mismatch
+* samples at ss_cold, and 45 to 50 % with three.
+xmop o1 n4 vdda vdda sg13_lv_pmos w=5u l=0.13u
+xmon o1 n4 vss vss sg13_lv_nmos w=2.25u l=0.13u
+xmbp o2 o1 vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2
+xmbn o2 o1 vss vss sg13_lv_nmos w=4.5u l=0.13u
+xmcp ring_clk o2 vdda vdda sg13_lv_pmos w=22u l=0.13u ng=4     ; burst gate, divider and route
+xmcn ring_clk o2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 
 * wire loads
 xcw1 n1 vss cparasitic c=0.5f
@@ -113,5 +184,5 @@ xcw2 n2 vss cparasitic c=0.5f
 xcw3 n3 vss cparasitic c=0.5f
 xcw4 n4 vss cparasitic c=0.5f
 xcw5 n5 vss cparasitic c=0.5f
-xcw6 ring_clk vss cparasitic c=2f                           ; estimated route to the mux and divider
+xcw6 ring_clk vss cparasitic c=2f                           ; estimated route to the burst gate and divider
 .ends ring

@@ -7,7 +7,9 @@ failing case worked from the kit's models, its standard-cell timing tables and t
 process specification, with no simulation. The plan was corrected for each one and
 no limit was eased. A second reading of the plan and the specification, also with
 no simulation, added row 11, and a reading of the first transistor-level landing
-against the plan added rows 12 to 19.
+against the plan added rows 12 to 19. A reading of the built specification, with
+the second ring design and the interleaved mode in the plan, added rows 20 to 28;
+rows 20, 21 and 27 belong to the interleaved mode, which is not built yet.
 
 A run named in the fifth column is a bench of signoff/antslicer.toml. Figures in
 the last column come from the run `signoff run signoff/antslicer.toml` of this
@@ -201,3 +203,78 @@ is named.
      - delay row extracted at every corner; ring_top bench, 20 samples at ss_cold
      - delay fixed: 269.7 ps at ss_cold with the core cells extracted; the top code
        under mismatch is open (listed, see row 2)
+   * - 20
+     - Slice B in reset adds about 10 fF to the 62 fF on each preamp output at
+       ss_cold, which takes the bandwidth to about 1.9 GHz against the 2 GHz row.
+     - serious
+     - The preamp is sized once for two latches in both modes.
+     - preamp bench with both latches; supply current in both modes
+     - open: the interleaved mode is not built
+   * - 21
+     - The fallen side of the StrongARM resets about 2.5 times slower than the other,
+       which couples a differential step onto the preamp outputs while the other
+       slice integrates.
+     - serious
+     - Reset equalisers in the StrongARM, if the kickback row misses with slice B.
+     - ilv_kickback at every corner
+     - open: the interleaved mode is not built
+   * - 22
+     - A full-on device in series with every edge of a per-stage starved ring makes
+       the top code about 2.5 GHz at ss_cold, and drawn wiring would take it below
+       the locked 2.5 GHz.
+     - serious
+     - Both edges are starved from shared rails, vring and vgnd, each decoupled by a
+       MIM capacitor, with a dac leg pair per code and a wide last leg; RING_CLK is a
+       plain inverter chain from one stage.
+     - ring and ring_top benches on the schematic
+     - @R22@
+   * - 23
+     - A level shifter from VDDD into the VDDA clock mux cannot keep the duty, and
+       with the supplies parted the ring outran the latch clock.
+     - serious
+     - The ring, its dac, the burst gate and the divider are on VDDA; CLK_DIV crosses
+       to VDDD through a level shifter in the divider, and ARM, SIGN and DOUT cross as
+       static-level signals.
+     - crossing bench with VDDD at both ends at every corner; test-mode runs with the
+       supplies parted
+     - @R23@
+   * - 24
+     - CI would take about 290 core-minutes with the interleaved rows, past the
+       120-minute limit on a 2-core machine.
+     - serious
+     - Shorter offset trials, a ring bench that stops each code after six periods,
+       and each bench's run time in the CI log.
+     - a timed whole run on a clean clone
+     - @R24@
+   * - 25
+     - The burst gate was tuned to the first ring's duty and supply with under 1 %
+       of margin.
+     - moderate
+     - Retune the burst gate for the second ring on VDDA.
+     - burst bench at both codes at every corner
+     - @R25@
+   * - 26
+     - An nmos side mirrored from the dac gives the dac a DC path, which a top code
+       left set in normal mode would turn on.
+     - moderate
+     - TEST_EN low switches off every dac leg, both rails' switches and the decode;
+       the nmos side is a mirror image of the pmos dac, not a current mirror, so it
+       has no reference branch.
+     - supply-current bench with the top code set and TEST_EN low
+     - @R26@
+   * - 27
+     - At 2.5 Gb/s half a bit after a transition the latch sees about 6.5 mV of the
+       10 mV at ss_cold.
+     - moderate
+     - The interleaved benches print the preamp output difference at each slice's
+       sampling instant.
+     - ilv_channel's printed figures
+     - open: the interleaved mode is not built
+   * - 28
+     - The first ring's top coarse range ran its upper four codes at bare-stage
+       speed, so no code lay between 1.56 and 2.64 GHz at ss_hot.
+     - serious
+     - Every code has a leg of its own on a thermometer of the fine bits, sized so
+       that the codes step evenly up to the top.
+     - ring bench, ring_step row at every corner
+     - @R28@

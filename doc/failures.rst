@@ -145,8 +145,8 @@ fanout of two. In single runs at the top code at ss_cold the latch clock then sw
 restoring inverter slowed the ring to 2.55 GHz, and a first buffer of 7u/3u or
 8u/4u behind the 3u/1.5u inverter stopped the clock again.
 
-Latch clock duty (open)
------------------------
+Latch clock duty of the first ring
+----------------------------------
 
 The latch clock's duty is 44 to 47 % at tt, ss_hot and ff_cold over most codes and
 48 to 53 % at ss_cold, against the project's rows of 45 to 55 %. Its cause is not
@@ -155,7 +155,7 @@ shape of the ring's node n4 and the unequal rise and fall of the buffer chain ar
 the candidates. Single runs with a 5u nmos in the ring_clk driver, or a 7u pmos in
 the first buffer, moved the duty at the lowest code at ss_hot by at most one
 percent; the first pushed the top code at ss_cold to 54.8 % and the second stopped
-the clock there. The duty rows are open in signoff/pending with their figures.
+the clock there. The second ring design, which starves both edges, closed these rows.
 
 Preamplifier common mode low at ss_hot
 --------------------------------------
@@ -224,8 +224,8 @@ stands in the StrongARM's own configuration, where LVS catches the schematic tha
 no longer matches the drawing, and the channel's circuit fault is a slip in the
 undrawn injector (injector_short_sink_strips, caught by injected_positive_law).
 
-Latch clock duty at the low ring codes (open)
----------------------------------------------
+Latch clock duty at the low codes of the first ring
+---------------------------------------------------
 
 Single runs of the ring at one code, with the duty taken at each node of the
 output chain, located the loss. At the low codes the starved ring's rising edges
@@ -268,7 +268,8 @@ A fast local bias for start-up, a slow duty loop with its own filter that senses
 the latch clock, and more gain at the top code would be needed together, with a
 run of the whole range at every corner. Balanced stage drive at the low codes would
 remove the cause, which means a change to the ring core and a new run of its range
-and top code. The rows stay open in signoff/pending.
+and top code. The second ring design does this, with both rails starved about half
+VDDA and no AC-coupled restore.
 
 Top code lost under mismatch at ss_cold
 ---------------------------------------
@@ -287,8 +288,8 @@ sit at its own threshold. The nominal case then failed as well: ob's output
 average sat at 0.58 V against the next stage's threshold near 0.53 V, and the
 latch clock stayed above 0.48 V. The restoring inverter
 has too little swing at the top code for the threshold spread of the stages behind
-it. The rows ring_top_latch_clock and ring_top_divider stay open in
-signoff/pending.
+it. The second ring design restores full-swing rails with plain inverters, and its
+top code holds the latch clock and the divider in all 20 samples.
 
 Latch decision read at the latch outputs
 ----------------------------------------
@@ -483,3 +484,114 @@ about 19 s of one core instead of 35 to 45 s. The offset sigma over 50 samples, 
 and 2.20 mV before). Source stepping alone for the operating point, which the preset
 decision would allow, failed at ss_cold in 36 of 50 samples, so the solver's
 default stays.
+
+Second ring: rails centred by long dac legs
+-------------------------------------------
+
+The second ring starves both edges from two shared rails, vring fed by pmos legs
+from VDDA and vgnd by nmos legs to VSS, each gate driven to a rail. With legs of
+L = 1 um and the nmos at half the pmos's width, the rails' middle sat at 0.43 to
+0.46 of VDDA at ss_hot and 0.37 to 0.41 at ff_cold, because the long devices' pmos
+to nmos strength changes across the corners far more than that of the short output
+inverter that reads the ring. RING_CLK's duty followed, to 19 to 34 % at ff_cold.
+With legs of L = 0.13 um wherever the width allows, the middle is 0.47 to 0.51 of
+VDDA at every corner and the clocks' duty is within a few percent of 50 %. The
+smallest legs are still longer, and their nmos partners are 1.4 times longer than
+their conductance alone asks, which holds the lowest bank's middle at 0.47 to 0.51.
+
+Second ring: a current-mirror nmos side
+---------------------------------------
+
+An nmos side mirrored from a replica of the pmos dac puts two current sources in
+series through the ring. Their difference has nowhere to go but the rails, so the
+stronger source's rail runs to its supply and that edge is no longer starved. The
+nmos side is instead a mirror image of the pmos dac, leg for leg on the same code
+lines, so both rails are set by conductances and their middle by the pmos to nmos
+ratio of short devices, which the output inverter's threshold follows.
+
+Tuning steps with binary fine legs
+----------------------------------
+
+With binary fine legs in each coarse bank the conductance rises linearly with the
+fine code, while the frequency follows about the 0.6th power of the conductance in
+the starved range and less toward the bare ring. Steps were then largest at the
+bottom of each bank, and covering 0.2 to 2.9 GHz at ss_hot (the 0.6 GHz of ff_cold
+and the 2.5 GHz of ss_hot, with the corners between) left steps of 18 to 25 %.
+Each bank now adds one leg a code on a thermometer of the fine bits, so every
+code's frequency is set on its own. The leg sizes were found by running all 32
+codes at the four corners, planning a frequency for each code at ss_hot from the
+other corners' measured ratios, and moving each code's legs toward its planned
+frequency; eight rounds brought the largest step from 23 % to 11.6 %.
+
+The lowest bank's legs are long, and their frequency follows temperature
+differently from the others': at ss_cold the lowest bank runs 7 to 19 % faster
+than at ss_hot, the next one 3 to 9 % slower. The plan takes each code's own
+ratio between corners, so the banks overlap by 30 % or more at some corners to keep
+every step in the window at every corner.
+
+Ring bench time with a gate for every leg
+-----------------------------------------
+
+With a nand and an inverter of the kit driving every leg pair, the ring bench took
+about 20 minutes a corner on one core, against 4 minutes for the first ring. The
+lower banks now share a switch at each rail and the legs take the thermometer lines
+directly, the divider's input is replaced in the ring bench by its load (the ring_top
+and divider benches run the divider itself), and the lower coarse codes run for
+32, 20 and 13 ns from a count that starts at 6 ns.
+
+RING_CLK duty under mismatch at the top code
+--------------------------------------------
+
+With a plain inverter of 5.5u/2u and a 14u/6u driver from the ring, the top code at
+ss_cold ran at 3.15 GHz and RING_CLK's duty spread from 44 to 56 % over the 20
+mismatch samples, because the two stages at a fanout of three had edges nearly as
+long as the half period and turned their threshold mismatch into duty. The clock
+mux's ring inverter widened the spread further, and in 10 of 20 samples the latch
+clock missed every cycle. A chain of three stages at a fanout of two, with stage
+four of the ring doubled to drive it, gave 45 to 50 % and no missed cycle over the
+first ten samples, and the top code was brought down to 2.87 GHz at ss_hot and
+2.89 GHz at ss_cold, which holds the 2.8 GHz margin and eases the clock path.
+
+Level shifter duty
+------------------
+
+The first CVSL level shifter in the divider drove CLK_DIV from q2b's complement, and
+its duty was 62 % at tt. The TSPC's q2b rises a gate later than it falls, so it is
+high only 45.5 % of the time, and the shifter's own slow edge, the cross-coupled pmos
+rising after the other side falls, added about 95 ps more on the same edge. The
+shifter now puts that slow edge on q2b's fall: q2b drives one pull-down directly and
+the other through an inverter, and CLK_DIV follows q2b. With 2u cross-coupled pmos
+and an output inverter with a low threshold, CLK_DIV's duty stays within 46.6 to
+54.3 % at every corner, with VDDD at both ends of its range, at 3.3 GHz and above
+the ring's top code. The first crossing deck took 107 s of one core with 2 ps steps
+over 22 ns; steps of at most 10 ps and a 13.5 ns run bring it to about 38 s.
+
+Burst gate at the top code with the second ring
+-----------------------------------------------
+
+The latch clock's first fall after ARM's long hold reaches the latch 28 ps (8.8 %
+of the period) later than the same fall one period later at ss_hot at 3.06 GHz, 16
+ps at ss_cold, 7 ps at tt and about 1 ps at ff_cold. The delay is in the clock
+mux's ring inverter and the latch clock node: before the first fall both sit at
+the rail, and Miller coupling from the falling input lifts them about 35 mV above
+it, while before the second fall they have not settled. The two passed phases
+then add up to about 91 % of the period, and no clock skew inside the gate holds
+both above 45 %. These changes were run at the top code at ss_hot and ss_cold, and
+failed:
+
+* a twice wider output gate: the first fall came no earlier, and the hold latch
+  missed its half period;
+* a stronger pmos in the output gate: the second fall came sooner but not the
+  first, and the high phase became a runt;
+* a boost of the first fall from an early copy of the clock: 7 ps gained, and its
+  load on the retiming broke the hold;
+* a driven output stage, an OAI gate on p with the enable from the latch node: the
+  enable came too late at ss_hot.
+
+The gate is as it was. With the top code brought down to 2.88 GHz at ss_hot the
+shortest phase is 43.5 % there, with no extra or missing phase at any corner; the
+row stays open in signoff/pending. A first-phase compensation that tracks the
+mux's delay, or a faster ring branch in the mux, is the fix still to be made. The
+burst bench now holds ARM low for 6.5 ring periods instead of 5.5, because at
+ss_cold the burst's last edge came up to 5.67 periods after ARM fell, just after
+ARM rose again, and the record counted a complete burst as extra and missing.

@@ -8,6 +8,22 @@ set io_delay [expr {0.2 * $clk_period}]
 create_clock -name clk_div -period $clk_period [get_ports clk_div]
 set_clock_uncertainty 0.05 [get_clocks clk_div]
 
+# level shifter ahead of the clock pin
+# CLK_DIV rises 146 to 172 ps after the divider's own edge at ss_hot and ss_cold, and
+# 61 to 65 ps at ff_cold, with VDDA and VDDD at either end of their ranges (crossing
+# bench). The input and output delays move with it, because the self-test loop from
+# ARM to DOUT starts and ends on this clock. The timing script names its corner in
+# CORNER; the flow's own steps, which do not, take the slow values.
+if {[info exists ::env(CORNER)] && $::env(CORNER) eq "fast"} {
+  set shifter_early 0.055
+  set shifter_late 0.07
+} else {
+  set shifter_early 0.14
+  set shifter_late 0.18
+}
+set_clock_latency -source -early $shifter_early [get_clocks clk_div]
+set_clock_latency -source -late $shifter_late [get_clocks clk_div]
+
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.005 [all_outputs]
 

@@ -252,7 +252,7 @@ def test_divider_wants_enough_cycles(tmp_path):
         measure.divider(path, 2e-9, 8)
 
 
-def ring_folder(tmp_path, periods, duty=0.5, stopped_ua=0.0, dead=()):
+def ring_folder(tmp_path, periods, duty=0.5, stopped_ua=0.0, dead=(), ring_duty=0.5):
     """One record a code: a ring clock of the given period and a latch clock of the given duty."""
     for code, period in enumerate(periods):
         time = np.arange(0, 24e-9, 2e-12)
@@ -260,7 +260,7 @@ def ring_folder(tmp_path, periods, duty=0.5, stopped_ua=0.0, dead=()):
             ring = np.full_like(time, SUPPLY)
             latch = np.full_like(time, SUPPLY)
         else:
-            ring = square(time, period, 2e-9)
+            ring = square(time, period, 2e-9, high=ring_duty)
             latch = square(time, period, 2.05e-9, high=duty)
         current = np.where(time < 2e-9, -stopped_ua * 1e-6, -300e-6)
         write_wrdata(tmp_path / f"ring_{code}.txt", time,
@@ -477,3 +477,158 @@ def test_burst_fails_a_missing_or_short_record(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.burst(tmp_path, 10)
     assert measure.main(["burst", str(tmp_path)]) == 1
+
+
+def crossing_record(tmp_path, analog=1.32, logic=1.08, top_count=4, duty_skew=0.0, wrong_capture=None,
+                    armb_low=0.0, positive=1.0, switch_low=0.0, static=1e-9, stop=11e-9, length=13.5e-9):
+    """A crossing record with VDDA and VDDD parted and every figure known.
+
+    The ring runs at 3.33 GHz and the top-rate ring at 6.67 GHz from 0.5 ns, the latter
+    stopping at stop. q2b has 45 % duty, and CLK_DIV rises 100 ps (60 ps at the top rate)
+    after q2b and falls 160 ps (90 ps) after it, so its duty is 50 % unless skewed.
+    """
+    time = np.arange(0, length, 1e-12)
+    start, cycle = 0.5e-9, 1.2e-9
+
+    def divided(period, count, rise, fall, duty, level, until=None):
+        phase = np.mod(time - start - 20e-12, count * period)
+        q2b = np.where((time > start) & (phase < 0.45 * count * period), analog, 0.0)
+        clk = np.where((time > start) & (phase >= rise) & (phase < 0.45 * count * period + fall + duty), level, 0.0)
+        if until is not None:
+            q2b = np.where(time < until, q2b, 0.0)
+            clk = np.where(time < until, clk, 0.0)
+        return q2b, clk
+
+    ring = np.where(time > start, square(time, 300e-12, start) / SUPPLY * analog, 0.0)
+    q2b, clk_div = divided(300e-12, 4, 100e-12, 160e-12, duty_skew, logic)
+    ring_top = np.where(time < stop, square(time, 150e-12, start) / SUPPLY * analog, 0.0)
+    q2b_top, clk_div_top = divided(150e-12, top_count, 60e-12, 90e-12, 0.0, logic, until=stop)
+    i_shift = np.where(time > stop + 0.3e-9, -static, -1e-4)
+
+    # arm flips at every CLK_DIV rise, dout is launched 200 ps after one and sampled on the next
+    edges = measure.crossings(time, clk_div, logic / 2, +1)
+    count = np.searchsorted(edges, time)
+    arm = np.where(count % 2 == 1, logic, 0.0)
+    armb = np.where(arm > 0, armb_low * analog, analog)
+    launched = np.searchsorted(edges + 200e-12, time)
+    dout = np.where(launched % 2 == 1, analog, 0.0)
+    sampled = np.searchsorted(edges + 150e-12, time)
+    values = np.array([k % 2 == 1 for k in range(len(edges) + 2)])
+    if wrong_capture is not None:
+        values[wrong_capture] = ~values[wrong_capture]
+    dout_sampled = np.where(values[np.maximum(sampled - 1, 0)] & (sampled > 0), logic, 0.0)
+
+    # sign: high from 3 ns for 2.4 ns, then low, twice over
+    high = (np.mod(time - 3e-9, 4.8e-9) < 2.4e-9) & (time >= 3e-9)
+    sign = np.where(high, logic, 0.0)
+    law = 10e-3 * analog / 1.2
+    difference = np.where(high, positive * law, -law)
+    inp, inn = 0.75 + difference / 2, 0.75 - difference / 2
+    source_inp_b = np.where(high, switch_low * analog, analog)
+    sink_inn = np.where(high, analog, 0.0)
+    source_inn_b = np.where(high, analog, 0.0)
+    sink_inp = np.where(high, 0.0, analog)
+
+    columns = [ring, q2b, clk_div, dout, dout_sampled, arm, armb, sign, inp, inn,
+               source_inp_b, source_inn_b, sink_inp, sink_inn, ring_top, q2b_top, clk_div_top,
+               i_shift, np.full_like(time, analog), np.full_like(time, logic)]
+    return write_wrdata(tmp_path / "crossing.txt", time, columns)
+
+
+def test_crossing_of_a_clean_record(tmp_path):
+    figures = measure.crossing(crossing_record(tmp_path), 2.5e-9, 6)
+    assert figures["rate_ghz"] == pytest.approx(3.333, rel=1e-3)
+    assert figures["top_ghz"] == pytest.approx(6.667, rel=1e-3)
+    assert figures["clk_div_errors"] == 0
+    assert figures["clk_div_cycles"] >= 8
+    assert figures["shifter_ps"] == pytest.approx(100, abs=2)
+    assert figures["shifter_fall_ps"] == pytest.approx(160, abs=2)
+    assert figures["shifter_min_ps"] == pytest.approx(60, abs=2)
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=0.3)
+    assert figures["duty_max_pct"] == pytest.approx(50, abs=0.3)
+    assert figures["clk_div_low_pct"] == pytest.approx(0, abs=0.1)
+    assert figures["clk_div_high_pct"] == pytest.approx(100, abs=0.1)
+    assert figures["shifter_static_na"] == pytest.approx(1.0)
+    assert figures["arm_low_pct"] == pytest.approx(0, abs=0.1)
+    assert figures["arm_high_pct"] == pytest.approx(100, abs=0.1)
+    assert figures["dout_wrong"] == 0
+    assert figures["dout_captures"] >= 8
+    assert figures["sign_positive_law_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["sign_negative_law_pct"] == pytest.approx(0, abs=0.05)
+    assert figures["switch_low_pct"] == pytest.approx(0, abs=0.1)
+    assert figures["switch_high_pct"] == pytest.approx(100, abs=0.1)
+
+
+@pytest.mark.parametrize("fault, figure, value", [
+    ({"duty_skew": 120e-12}, "duty_max_pct", 60),
+    ({"wrong_capture": 6}, "dout_wrong", 1),
+    ({"armb_low": 0.2}, "arm_low_pct", 20),
+    ({"positive": 0.97}, "sign_positive_law_pct", 3),
+    ({"positive": -1.0}, "sign_positive_law_pct", 200),
+    ({"switch_low": 0.15}, "switch_low_pct", 15),
+    ({"static": 65e-9}, "shifter_static_na", 65),
+])
+def test_crossing_catches_a_failing_crossing(tmp_path, fault, figure, value):
+    figures = measure.crossing(crossing_record(tmp_path, **fault), 2.5e-9, 6)
+    assert figures[figure] == pytest.approx(value, rel=0.02, abs=0.2)
+
+
+def test_crossing_counts_a_divide_by_two_at_the_top_rate(tmp_path):
+    figures = measure.crossing(crossing_record(tmp_path, top_count=2), 2.5e-9, 6)
+    assert figures["top_errors"] == figures["top_cycles"] > 10
+    assert figures["clk_div_errors"] == figures["top_errors"]
+
+
+def test_crossing_times_an_inverted_clock_as_late(tmp_path):
+    """A CLK_DIV in antiphase to q2b is half a CLK_DIV period late, not early."""
+    path = crossing_record(tmp_path)
+    data = np.loadtxt(path)
+    data[:, 5] = np.where(data[:, 5] > 0.5, 0.0, 1.08)
+    np.savetxt(path, data)
+    figures = measure.crossing(path, 2.5e-9, 6)
+    assert figures["shifter_ps"] > 500
+
+
+def test_crossing_fails_a_short_or_idle_record(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(crossing_record(tmp_path, stop=12.5e-9), 2.5e-9, 6)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(crossing_record(tmp_path, length=9e-9, stop=7e-9), 2.5e-9, 6)
+    path = crossing_record(tmp_path)
+    data = np.loadtxt(path)
+    data[:, 7] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(path, 2.5e-9, 6)
+    assert measure.main(["crossing", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_ring_clock_duty_apart_from_the_latch_clock(tmp_path):
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.7, 1.4), (1.2, 2.4), (2.0, 4.0)]),
+                         duty=0.5, ring_duty=0.44)
+    figures = measure.ring(folder, 10e-9)
+    assert figures["ring_clk_duty_min_pct"] == pytest.approx(44, abs=1)
+    assert figures["ring_clk_duty_max_pct"] == pytest.approx(44, abs=1)
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=1)
+
+
+def test_ring_step_over_the_sorted_codes(tmp_path):
+    # 1.0 to 1.4 GHz within a coarse range, the other codes far from it: the
+    # widest step in the window is 1.4 to 2.0 GHz, 42.9 %
+    folder = ring_folder(tmp_path, coarse_periods([(0.4, 0.8), (0.7, 1.4), (2.0, 2.4), (2.6, 4.0)]))
+    figures = measure.ring(folder, 10e-9)
+    assert figures["step_max_pct"] == pytest.approx(100 * (2.0 / 1.4 - 1), abs=0.5)
+
+
+def test_largest_step_counts_the_steps_across_either_end():
+    frequencies = np.array([0.5, 0.58, 0.62, 0.68, 2.3, 2.45, 2.9]) * 1e9
+    # 0.68 to 2.3 dominates; without it the step across 2.5 GHz, 2.45 to 2.9, is the largest
+    assert measure.largest_step(frequencies, 0.6e9, 2.5e9) == pytest.approx(100 * (2.3 / 0.68 - 1))
+    assert measure.largest_step(np.array([2.3, 2.45, 2.9]) * 1e9,
+                                0.6e9, 2.5e9) == pytest.approx(100 * (2.9 / 2.45 - 1))
+    assert measure.largest_step(np.array([0.5, 0.62, 0.66]) * 1e9, 0.6e9, 2.5e9) == pytest.approx(24)
+
+
+def test_largest_step_fails_with_no_code_in_the_window():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_step(np.array([3.0, 3.2, 3.4]) * 1e9, 0.6e9, 2.5e9)

@@ -12,7 +12,10 @@ A self-test lets a production tester find the highest clock rate at which the sl
 still decides correctly, with slow instruments only. In test mode a current-starved
 ring oscillator clocks the latch one decision at a time through a burst gate,
 switched rppd legs put 10 mV of either sign on the line, and SystemVerilog logic on
-the ring clock divided by four checks 32 decisions against the signs applied.
+the ring clock divided by four checks 32 decisions against the signs applied. The
+ring starves both its edges from two shared rails centred on half VDDA, and each of
+its 32 codes has a leg of its own, so the codes step by at most 12 % from 0.6 to
+2.5 GHz and the self-test places the slicer's highest rate within one step.
 
 ```
  INP ─┬─ termination ─┬─ preamp ─── strongarm ─── sr_latch ──┬─► DOUT, DOUT_B
@@ -51,7 +54,7 @@ BIST_RST_N is low). The datasheet is doc/datasheet.rst.
 | BIST_RST_N | input | low holds the self-test logic in reset; released at least 10 us after TEST_EN rises |
 | BIST_DONE, BIST_PASS | output | static flags of the self-test |
 | RING_MON | output | ring clock divided by 256 |
-| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V each; the comparator path is on VDDA, the ring, burst gate, divider and logic on VDDD |
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V each; the comparator path, ring, burst gate and divider are on VDDA, the logic on VDDD |
 
 ## Results
 
