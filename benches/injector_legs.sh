@@ -1,6 +1,6 @@
 #!/bin/sh
 # Self-test runs with the injector's source and sink legs 1 % apart, each way, at
-# slow-cold and fast-cold silicon, at code 26, printing the line common mode and
+# slow-cold and fast-cold silicon, at code 24, printing the line common mode and
 # the flags (design review, the injector legs' mismatch into the centre tap).
 # Each case is a copy of the project in build/legs with one kind of strip drawn
 # 1 % longer in cells/injector.spice; the product's files are not changed.
@@ -23,7 +23,7 @@ for leg in source sink; do
 done
 for leg in source sink; do
   for corner in ss_cold ff_cold; do
-    (cd "$root/build/legs/$leg" && signoff sim signoff/antslicer.toml test_mode --corner $corner --at code=26 \
+    (cd "$root/build/legs/$leg" && signoff sim signoff/antslicer.toml test_mode --corner $corner --at code=24 \
       --out "$root/build/signoff/legs_${leg}_$corner" > "$root/build/signoff/legs_${leg}_$corner.log" 2>&1) &
   done
 done

@@ -8,8 +8,8 @@ with
     make crossings
 
 which runs `signoff sim benches/crossings.toml BENCH --corner CROSSING --samples 0`
-for the benches preamp, noise, injector, delay, divider, ring_top and ring at each
-crossing below. The preamp, StrongARM and SR latch are their extracted layouts,
+for the benches preamp, noise, injector, delay, divider, ring_top, ring and burst
+at each crossing below. The preamp, StrongARM and SR latch are their extracted layouts,
 and the other blocks are schematics. The ring_top bench runs the top code without
 mismatch here. The noise bench runs at 27 C and 125 C at every crossing, as its row
 asks, and the worse figure is given. The ring and ring_top rows below come from a
@@ -20,6 +20,14 @@ commit before the include gave the same figures as the second run at ff_hot_low 
 ff_slow_passives, so the include is not the cause; the cause was not looked for. The
 preamp bench was run again at ff_hot_low and ff_slow_passives and gave the figures
 below. The other rows come from the first run.
+
+The ring's second design, on VDDA with the burst gate and the divider, changed the
+ring, ring_top, divider and burst rows. Those four benches were run again at every
+crossing on the second design, with the same command for one bench at a time
+(`signoff sim benches/crossings.toml BENCH --corner` every crossing `--samples 0`),
+and their rows below come from that run. The preamp, noise, injector and delay
+rows were not run again, because none of their blocks changed; their decks hold
+the ring, stopped.
 
 .. list-table::
    :header-rows: 1
@@ -178,29 +186,29 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - ring, lowest code (GHz, at most 0.6)
-     - 0.367
-     - 0.246
-     - 0.544
-     - 0.404
-     - 0.243
-     - 0.551
-     - 0.372
+     - 0.383
+     - 0.200
+     - 0.573
+     - 0.199
+     - 0.354
+     - 0.378
+     - 0.575
    * - ring, highest code (GHz, at least 2.5)
-     - 4.34
-     - 2.63
-     - 6.54
-     - 4.42
-     - 2.60
-     - 6.62
-     - 4.36
+     - 4.47
+     - 2.91
+     - 6.77
+     - 2.90
+     - 4.79
+     - 4.53
+     - 6.79
    * - ring, least coarse overlap (%, at least 1)
-     - 18.8
-     - 19.6
-     - 21.1
-     - 20.3
-     - 19.3
-     - 21.1
-     - 20.9
+     - 28.4
+     - 42.1
+     - 35.4
+     - 42.2
+     - 37.4
+     - 40.7
+     - 35.4
    * - ring codes that do not start (0)
      - 0
      - 0
@@ -210,21 +218,53 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - latch clock duty (%, 45 to 55)
-     - 45.0 to 47.2
-     - 47.4 to 57.8*
-     - 43.5* to 48.7
-     - 33.2* to 45.9
-     - 49.0 to 63.8*
-     - 35.2* to 45.9
-     - 45.5 to 58.2*
+     - 51.6 to 58.7*
+     - 46.4 to 51.7
+     - 49.1 to 52.8
+     - 46.7 to 51.4
+     - 48.2 to 51.2
+     - 48.9 to 53.6
+     - 50.1 to 52.7
+   * - RING_CLK duty (%, 47 to 53)
+     - 41.5* to 49.0
+     - 48.7 to 54.0*
+     - 47.2 to 50.4
+     - 49.0 to 53.7*
+     - 49.2 to 52.8
+     - 46.9* to 51.4
+     - 47.2 to 50.4
+   * - largest step between codes, 0.6 to 2.5 GHz (%, at most 12)
+     - 21.8*
+     - 10.1
+     - 11.5
+     - 10.1
+     - 11.9
+     - 14.2*
+     - 11.5
    * - top code, latch clock cycles missed (0)
      - 0
      - 0
      - 0
-     - 44*
      - 0
-     - 65*
      - 0
+     - 0
+     - 0
+   * - burst gate phases, lowest and top self-test code (%, 45 to 55)
+     - 41.1* to 58.9*
+     - 44.6* to 55.4*
+     - 46.7 to 52.7
+     - 44.3* to 55.3*
+     - 47.1 to 52.8
+     - 40.7* to 51.9
+     - 46.9 to 52.6
+   * - burst gate extra and missing phases (0)
+     - 10*, 10*
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 14*, 14*
+     - 0, 0
 
 The injected offset at 1.2 V (9.5 to 10.5 mV) is bounded at tt alone, so it is not
 judged here, and its error from 10 mV x VDDA / 1.2 V is given instead.
@@ -242,11 +282,21 @@ resistance, which the bias current cancels only in part, so it spreads wider whe
 the passives and the transistors go opposite ways. The case is listed in
 signoff/pending.
 
-The latch clock duty misses at four crossings, with the ring's duty row already
-open at the corners. Where VDDA and VDDD part, the clock mux's ring inverter on
-VDDA switches off RING_CLK from VDDD at a threshold that is no longer at the middle
-of RING_CLK's swing, so the duty moves by up to 12 % (33 % with VDDD high, 64 % with
-VDDA high). With VDDD at 1.32 V and VDDA at 1.08 V, the top code runs at 4.4 GHz
-(ss) and 6.6 GHz (ff), above the self-test's 3.3 GHz range, and the latch clock on
-VDDA no longer swings fully there (44 and 65 missed cycles). The divider on VDDD
-counts at every crossing.
+The ring, burst gate and divider are on VDDA with the second ring design, so VDDD
+no longer moves the ring clock: the latch clock follows every top-code cycle and
+the divider counts at every crossing, where the first design missed 44 and 65
+cycles with VDDD high. The misses left come from the ring's code map, which was set
+at the four corners:
+
+* at ff_hot_low (fast, 125 C, 1.08 V) the dac's pmos to nmos balance moves the
+  rails' middle off the RING_CLK inverter's threshold at every code, so RING_CLK
+  runs at 41 to 49 % and the latch clock at 52 to 59 %, and the codes are spaced
+  for neither the slow nor the fast corners, with a largest step of 21.8 %; the burst bench's top code, chosen from VDDA alone, is 31, which runs
+  at 4.47 GHz there, above the self-test range, and its gate misses every burst;
+* at ff_cold_vddd_high (fast, cold, VDDA at 1.08 V) the largest step is 14.2 %, and
+  the burst bench's code 31 runs at 4.53 GHz, again above the self-test range;
+* at ss_fast_passives and ss_cold_vddd_high, as at ss_cold, RING_CLK runs at 53.7
+  to 54.0 % at the lowest codes and the burst gate passes those phases, and the
+  top code's first phase is short (44.3 %).
+
+These are listed in signoff/pending.

@@ -52,7 +52,7 @@ Ports
      - ring clock divided by 256, for a slow frequency counter
    * - VDDA, VDDD, VSS
      - supply
-     - comparator path on VDDA; ring, burst gate, divider and logic on VDDD
+     - comparator path, ring, burst gate and divider on VDDA; logic on VDDD
 
 Operating conditions
 --------------------
@@ -80,7 +80,8 @@ Characteristics
 
 The characteristics are the rows of the specification and of the project, from
 the run `signoff run signoff/antslicer.toml` of this release (CI, on a clean clone),
-unless another run is named.
+unless another run is named. A figure marked with an asterisk misses its limit and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -127,26 +128,40 @@ unless another run is named.
      -
      -
      - extracted
+   * - the same, with the ring's top code set (mA)
+     - at most 1.0
+     - 0.831
+     -
+     -
+     -
+     - extracted
    * - ring frequency, lowest code (GHz)
      - at most 0.6
-     - 0.359
-     - 0.226
-     - 0.243
-     - 0.551
+     - 0.354
+     - 0.206
+     - 0.199
+     - 0.575
      - schematic
    * - ring frequency, highest code (GHz)
      - at least 2.5
-     - 4.28
-     - 2.64
-     - 2.60
-     - 6.62
+     - 4.54
+     - 2.87
+     - 2.90
+     - 6.79
+     - schematic
+   * - largest step between code frequencies, all codes sorted, 0.6 to 2.5 GHz (%)
+     - at most 12
+     - 10.4
+     - 10.6
+     - 10.1
+     - 11.5
      - schematic
    * - least overlap of adjacent coarse codes (%)
      - at least 1
-     - 19.6
-     - 17.3
-     - 19.3
-     - 21.1
+     - 33.7
+     - 29.5
+     - 42.2
+     - 35.4
      - schematic
    * - model delay against the extracted channel, 2 to 100 mV (%)
      - at most 15
@@ -192,50 +207,57 @@ unless another run is named.
      - schematic
    * - latch clock duty over every ring code (%)
      - 45 to 55
-     - 43.1 to 47.3
-     - 42.5 to 47.3
-     - 47.1 to 53.2
-     - 43.5 to 47.2
-     - schematic, lower bound open
+     - 47.9 to 51.4
+     - 50.1 to 52.8
+     - 46.7 to 51.5
+     - 49.9 to 52.8
+     - schematic
+   * - RING_CLK duty over every ring code (%)
+     - 47 to 53
+     - 49.1 to 51.4
+     - 47.3 to 50.8
+     - 48.7 to 53.7*
+     - 47.3 to 50.4
+     - schematic, upper bound open
    * - burst gate phases at the lowest and top self-test codes (%)
      - 45 to 55
-     - 46.7 to 53.1
-     - 45.7 to 52.9
-     - 46.0 to 53.5
-     - 46.7 to 53.0
-     - schematic
-   * - self-test at code 26: BIST_DONE and BIST_PASS
+     - 48.4 to 51.5
+     - 43.5* to 50.4
+     - 44.7* to 55.3*
+     - 46.7 to 52.6
+     - schematic, open at ss_hot and ss_cold
+   * - self-test at code 24: BIST_DONE and BIST_PASS
      - both high
-     - high, high (2.24 GHz)
-     - high, high (1.39 GHz)
+     - high, high (2.31 GHz)
+     - high, high (1.46 GHz)
      -
      -
      - extracted, logic in Icarus
-   * - self-test sampling margin at code 26 (ps)
+   * - self-test sampling margin at code 24 (ps)
      - at least 0
-     - 1624
-     - 2597
+     - 1682
+     - 2623
      -
      -
      - extracted, logic in Icarus
-   * - self-test, DOUT held after its sampling edge, code 26 (ps)
+   * - self-test, DOUT held after its sampling edge, code 24 (ps)
      - at least 100
-     - 7297
-     - 11829
+     - 6964
+     - 11057
      -
      -
      - extracted, logic in Icarus
    * - self-test at the top code, where the channel errs: BIST_DONE and BIST_PASS
      - high, low
      -
-     - high, low (2.65 GHz)
+     - high, low (2.89 GHz)
      -
      -
      - extracted, logic in Icarus
    * - the same run, DOUT held after its sampling edge (ps)
      - at least 100
      -
-     - 1313
+     - 1287
      -
      -
      - extracted, logic in Icarus
@@ -247,8 +269,9 @@ unless another run is named.
      -
      - extracted
 
-The routed self-test logic has 0.044 ns of setup slack (slow corner, 1.08 V,
-125 C) and 0.073 ns of hold slack (fast corner, 1.32 V, -40 C) at a 1.2 ns CLK_DIV
+The routed self-test logic has 0.005 ns of setup slack (slow corner, 1.08 V,
+125 C) and 0.065 ns of hold slack (fast corner, 1.32 V, -40 C), with the level
+shifter's delay in its clock path, at a 1.2 ns CLK_DIV
 period with a 5 % derate, and no routing violation. Its Icarus testbench and reset
 test found no failure and no unknown output. Every open row stands in
 signoff/pending with its best figure and cause.
@@ -287,7 +310,8 @@ Self-test
 ---------
 
 In test mode the clock mux passes the burst gate's output to the latch instead of
-CLK, a current-starved ring clocks the burst gate, the divider and the logic, and
+CLK, a current-starved ring on VDDA clocks the burst gate and the divider, whose
+level shifter takes CLK_DIV to the logic on VDDD, and
 two switched rppd legs put 10 mV x VDDA / 1.2 V of either sign on the line. Each
 check is a single decision at the full ring rate: the latch clock is held high
 while the sign changes and the line settles, then the burst gate passes exactly one
@@ -313,14 +337,20 @@ The procedure is:
 The self-test range is the ring's codes up to 3.3 GHz (RING_MON up to 13 MHz);
 above it the logic is not timed.
 
+The ring's 32 codes step by at most 11.5 % between neighbouring frequencies, all
+codes sorted, from 0.6 to 2.5 GHz at every corner, so the self-test places the
+slicer's highest rate within one step. The top code runs at 2.87 GHz at ss_hot
+and 2.90 GHz at ss_cold on the schematic, and at 2.88 GHz or more in each of 20
+mismatch samples at ss_cold, with the latch clock and the divider following every
+cycle.
+
 The test-mode run of the whole top cell on transistors, with the logic in Icarus
-and a 2 cm open stub, passes at code 26 at tt (2.24 GHz) and at ss_hot
-(1.39 GHz), with DOUT settled 1624 and 2597 ps ahead of its sampling edge and
-RING_MON at 256.0 ring periods. At tt the highest passing code is 27 (2.53 GHz),
-and code 28 (4.3 GHz, outside the range) fails; the channel testbench is
-error-free at 2.5 GHz and errs at 3.3 GHz at tt. At ss_hot the top code
-(2.65 GHz) fails, as the channel testbench does at 2.5 GHz there (99 errors in 205
-decisions): the StrongARM does not resolve within the evaluation phase, and no
+and a 2 cm open stub, passes at code 24 at tt (2.31 GHz) and at ss_hot
+(1.46 GHz), with DOUT settled 1682 and 2623 ps ahead of its sampling edge and
+RING_MON at 256.0 ring periods. It also passes at code 24 at ss_cold with VDDA and
+VDDD at opposite ends of their range, each way. At ss_hot the top code
+(2.89 GHz) fails, as the channel testbench does at 2.5 GHz there (99 errors in
+205 decisions): the StrongARM does not resolve within the evaluation phase, and no
 check changes DOUT (doc/self_test.rst).
 
 Curves
@@ -341,7 +371,9 @@ of a whole run, here the CI run of this release.
 
 .. figure:: datasheet_ring.png
 
-   Ring frequency against code at the four corners, schematic ring (run: the CI run of this release).
+   Ring frequency against code at the four corners, every code, schematic ring,
+   with the 0.6 to 2.5 GHz window of the step row dashed and the 3.3 GHz end of the
+   self-test range solid (run: the CI run of this release).
 
 Layout
 ------

@@ -45,10 +45,9 @@ is named.
        full-on leg at the top coarse code.
      - ring bench, top code loaded by the clock mux and the divider; ring_top bench
        with mismatch; crossings
-     - fixed: top code 2.64 GHz at ss_hot and 2.60 GHz at ss_cold with the latch
-       clock and divider toggling; under mismatch at ss_cold every sample runs at
-       2.55 GHz or more, but the output chain loses the clock in 9 of 20 samples
-       (listed)
+     - fixed by the second ring (row 22): top code 2.87 GHz at ss_hot and 2.90 GHz
+       at ss_cold, and every one of 20 mismatch samples at ss_cold at 2.88 GHz or
+       more with the latch clock and the divider following every cycle
    * - 3
      - An injected offset that followed the bias gave 6.5 to 12.4 mV across corners.
      - serious
@@ -202,7 +201,7 @@ is named.
        lighter inner reset, faster SR pull-down), and a mismatch run of the top code.
      - delay row extracted at every corner; ring_top bench, 20 samples at ss_cold
      - delay fixed: 269.7 ps at ss_cold with the core cells extracted; the top code
-       under mismatch is open (listed, see row 2)
+       under mismatch is met with the second ring (row 22)
    * - 20
      - Slice B in reset adds about 10 fF to the 62 fF on each preamp output at
        ss_cold, which takes the bandwidth to about 1.9 GHz against the 2 GHz row.
@@ -227,7 +226,7 @@ is named.
        MIM capacitor, with a dac leg pair per code and a wide last leg; RING_CLK is a
        plain inverter chain from one stage.
      - ring and ring_top benches on the schematic
-     - @R22@
+     - met on the schematic: top code 2.87 GHz at ss_hot and 2.90 GHz at ss_cold, 2.88 to 2.95 GHz over 20 mismatch samples at ss_cold with no missed latch clock cycle or miscount; the drawn ring is for a later release
    * - 23
      - A level shifter from VDDD into the VDDA clock mux cannot keep the duty, and
        with the supplies parted the ring outran the latch clock.
@@ -237,7 +236,7 @@ is named.
        static-level signals.
      - crossing bench with VDDD at both ends at every corner; test-mode runs with the
        supplies parted
-     - @R23@
+     - met: the 16 crossing rows hold at every corner with VDDD at 1.08 and 1.32 V, and the self-test passes at ss_cold with the supplies parted each way (doc/self_test.rst)
    * - 24
      - CI would take about 290 core-minutes with the interleaved rows, past the
        120-minute limit on a 2-core machine.
@@ -245,14 +244,14 @@ is named.
      - Shorter offset trials, a ring bench that stops each code after six periods,
        and each bench's run time in the CI log.
      - a timed whole run on a clean clone
-     - @R24@
+     - open: the CI run of this release took 49 minutes and 248 core-minutes; the second ring's decode and 64 dac legs make every deck of the top cell about 1.45 times slower (delay bench at tt, 51 s against 35 s), and the offset, channel and test-mode benches most
    * - 25
      - The burst gate was tuned to the first ring's duty and supply with under 1 %
        of margin.
      - moderate
      - Retune the burst gate for the second ring on VDDA.
      - burst bench at both codes at every corner
-     - @R25@
+     - open: the gate was run again on the second ring but not retuned; its shortest phase is 43.5 % at ss_hot at the top code and 44.7 % at ss_cold at the lowest code (signoff/pending)
    * - 26
      - An nmos side mirrored from the dac gives the dac a DC path, which a top code
        left set in normal mode would turn on.
@@ -261,7 +260,7 @@ is named.
        the nmos side is a mirror image of the pmos dac, not a current mirror, so it
        has no reference branch.
      - supply-current bench with the top code set and TEST_EN low
-     - @R26@
+     - met: 0.831 mA with the top code set and TEST_EN low, as with code 0
    * - 27
      - At 2.5 Gb/s half a bit after a transition the latch sees about 6.5 mV of the
        10 mV at ss_cold.
@@ -277,4 +276,4 @@ is named.
      - Every code has a leg of its own on a thermometer of the fine bits, sized so
        that the codes step evenly up to the top.
      - ring bench, ring_step row at every corner
-     - @R28@
+     - met: the largest step is 10.1 to 11.5 % over the four corners

@@ -93,9 +93,12 @@ def ring_plot(spec, output):
         frequency = [figures[f"f{code // 8}_{code % 8}_ghz"] for code in codes]
         axes.plot(codes, frequency, ".-", label=corner)
     axes.axhline(3.3, color="black", linewidth=0.8)
+    for edge in (0.6, 2.5):
+        axes.axhline(edge, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_yscale("log")
     axes.set_xlabel("code (COARSE x 8 + FINE)")
     axes.set_ylabel("ring frequency (GHz)")
-    axes.grid(True, alpha=0.3)
+    axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)

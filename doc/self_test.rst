@@ -36,8 +36,8 @@ and BIST_PASS is raised only if none is wrong.
 Burst gate
 ----------
 
-The burst gate lies on VDDD between the ring's output and the clock mux's ring
-input. The mux inverts that input onto the latch clock, so the latch clock is low
+The burst gate lies on VDDA with the ring, between the ring's output and the
+clock mux's ring input. ARM comes from the logic on VDDD and is retimed inside. The mux inverts that input onto the latch clock, so the latch clock is low
 while burst_clk is high.
 
 .. list-table::
@@ -55,7 +55,7 @@ while burst_clk is high.
    * - burst_clk
      - output
      - to the clock mux's ring input
-   * - vddd, vss
+   * - vdda, vss
      - supply
      -
 
@@ -82,12 +82,14 @@ low phase by about 5 % of the period at the top code on slow silicon, against th
 latch clock's slower rise after a short phase there.
 
 The testbench runs the ring at the lowest code and at the top code of the
-self-test range, which is the highest code at or below 3.3 GHz. The ring testbench
-gives it at tt and ff_cold, and at 1.08 V the last code runs below 3.3 GHz. It measures the ring period first and then lets ARM fall
-ten times through 50 ohm, stepping 1/9 of a period, so the arrival phases cover the
-period. The latch clock is the StrongARM's own, through the clock mux with TEST_EN
-high. Phases are timed at half VDDA, and a phase that misses 20 or 80 % of VDDA or
-lasts less than a quarter period counts as extra.
+self-test range, the fastest code at or below 3.3 GHz in the ring testbench: 23 at
+1.2 V (3.22 GHz), 22 at 1.32 V (3.29 GHz), and the last code, 31, at 1.08 V. It
+measures the ring period first and then lets ARM fall ten times through 50 ohm,
+stepping 1/9 of a period, so the arrival phases cover the period; ARM stays low for
+6.5 ring periods each time, against 8 in the self-test. The latch clock is the
+StrongARM's own, through the clock mux with TEST_EN high. Phases are timed at half
+VDDA, and a phase that misses 20 or 80 % of VDDA or lasts less than a quarter
+period counts as extra.
 
 .. list-table::
    :header-rows: 1
@@ -100,42 +102,42 @@ lasts less than a quarter period counts as extra.
      - Missing phases
      - ARM rise to hold (periods)
    * - tt
-     - 27
-     - 2.53
-     - 46.7 to 53.1
+     - 23
+     - 3.22
+     - 48.4 to 51.5
      - 0
      - 0
-     - 1.18
+     - 1.48
    * - ss_hot
      - 31
-     - 2.64
-     - 45.7 to 52.9
+     - 2.88
+     - 43.5* to 50.4
      - 0
      - 0
-     - 1.80
+     - 2.00
    * - ss_cold
      - 31
-     - 2.60
-     - 46.0 to 53.5
+     - 2.90
+     - 44.7* to 55.3*
      - 0
      - 0
-     - 1.76
+     - 2.02
    * - ff_cold
-     - 25
-     - 2.92
-     - 46.7 to 53.0
+     - 22
+     - 3.29
+     - 46.7 to 52.6
      - 0
      - 0
-     - 0.88
+     - 1.00
 
-The phases cover both codes; at the top code alone they are 45.7 to 51.3 % at
-ss_hot and 46.0 to 48.4 % at ss_cold. Figures from the CI run of this release, on
-the schematic. The shortest phase has less
-than 1 % of the period to spare at ss_hot and ss_cold: the ring clock's own duty at
-the top code is 53.4 % high at ss_hot and 49.6 % at ss_cold, and the latch clock,
-on VDDA through the mux, rises more slowly after a short phase than after a long
-one at 2.6 GHz on slow silicon (Design failures, Burst gate at the top code on slow
-silicon).
+Figures from the CI run of this release, on the schematic; a figure marked with an
+asterisk misses its row. The phases cover both codes. At the top code on slow
+silicon the first passed low phase is short: the latch clock's first fall after
+ARM's long hold comes late through the clock mux, by 28 ps at ss_hot at 3.06 GHz,
+and no clock skew inside the gate holds both phases above 45 % there (Design
+failures, Burst gate at the top code with the second ring). At the lowest code at
+ss_cold the gate passes the ring's own phases, and RING_CLK runs at 53.7 % there.
+Both rows stay open in signoff/pending.
 
 Test conditions
 ---------------
@@ -163,10 +165,10 @@ change after ARM falls to the CLK_DIV edge that samples it, over every check who
 decision changed DOUT. The hold is the time from that edge to DOUT's next change,
 over every check.
 
-At code 26 the ring runs at 2.24 GHz at tt, below the 2.5 GHz at which the channel
-bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. At code
-31 at ss_hot it runs at 2.65 GHz, above the 2.5 GHz at which the channel bench makes
-99 errors in 205 decisions there. CI runs all three.
+At code 24 the ring runs at 2.31 GHz at tt, below the 2.5 GHz at which the
+channel bench (benches/channel_fast.sp) makes no error, and at 1.46 GHz at ss_hot.
+At code 31 at ss_hot it runs at 2.89 GHz, above the 2.5 GHz at which the channel
+bench makes 99 errors in 205 decisions there. CI runs all three.
 
 .. list-table::
    :header-rows: 1
@@ -177,130 +179,80 @@ bench (benches/channel_fast.sp) makes no error, and at 1.39 GHz at ss_hot. At co
      - Margin (ps, ring periods)
      - RING_MON / ring
      - Least input (mV)
-   * - tt, code 26, 2 cm
-     - 2.241
+   * - tt, code 24, 2 cm
+     - 2.31
      - 1, 1
-     - 1624, 3.64
+     - 1682, 3.89
      - 256.0
      - 9.98
-   * - ss_hot, code 26, 2 cm
-     - 1.386
+   * - ss_hot, code 24, 2 cm
+     - 1.46
      - 1, 1
-     - 2597, 3.60
+     - 2623, 3.83
      - 256.0
      - 8.98
    * - ss_hot, code 31, 2 cm
-     - 2.655
+     - 2.89
      - 1, 0
      - none (no check changed DOUT in time)
      - 256.0
-     - 8.97
-   * - tt, code 24, 2 cm
-     - 1.320
+     - 8.98
+   * - ss_cold, code 24, VDDA 1.08 V, VDDD 1.32 V
+     - 1.424
      - 1, 1
-     - 3631, 4.79
+     - 2723, 3.88
      - 256.0
-     - 9.99
-   * - tt, code 25, 2 cm
-     - 1.905
+     - 8.99
+   * - ss_cold, code 24, VDDA 1.32 V, VDDD 1.08 V
+     - 2.456
      - 1, 1
-     - 2469, 4.70
+     - 1589, 3.90
      - 256.0
-     - 9.99
-   * - tt, code 27, 2 cm
-     - 2.529
-     - 1, 1
-     - 1398, 3.53
-     - 256.0
-     - 9.98
-   * - tt, code 28, 2 cm
-     - 4.295
-     - 1, 0
-     - none (no check changed DOUT in time)
-     - 256.0
-     - 9.98
-   * - tt, code 26, 10 cm
-     - 2.241
-     - 1, 1
-     - 1624, 3.64
-     - 256.0
-     - 9.99
+     - 11.01
 
-The rows at codes 26 and 31 come from the CI run of `signoff run
-signoff/antslicer.toml`. The others come from `make test-mode-sweep` (codes 24, 25,
-27 and 28 at tt) and `make test-mode-long-stub` (10 cm of stub at code 26), each run
-once after that CI run, on the same netlists. At tt the highest passing code is 27, at 2.53 GHz, the last code of the
-self-test range; the channel bench is error-free at 2.5 GHz and makes 86 errors in
-205 decisions at 3.3 GHz (one run of the channel testbench with its pattern and
-clock at 3.3 GHz, made while designing; that deck is not kept). Code 28, at 4.3 GHz outside the range, fails with every
-decision unresolved in its evaluation phase, but the burst gate was not measured
-there, so the failure is not laid to the slicer alone.
+The rows at codes 24 and 31 at tt and ss_hot come from the CI run of `signoff run
+signoff/antslicer.toml`. The two runs with the supplies parted come from `make
+test-mode-parted`, run once before that CI run on the same netlists: the self-test
+passes with VDDA and VDDD at opposite ends of their range each way. With VDDA at
+1.32 V the ring runs faster at the same code, and the injected difference follows
+VDDA.
 
-The 10 cm stub passes at code 26, and the injected difference at the evaluating
-edges is the same as with 2 cm, because the sign changes at E1 and the latch
-evaluates after E3, two CLK_DIV cycles (3.6 ns at 2.24 GHz) later, while the stub's
-round trip is 1.34 ns. At the top of the self-test range (1.2 ns a CLK_DIV cycle,
-2.4 ns from E1 to E3) a 10 cm stub leaves about 1 ns, which the 2 cm condition
-keeps as margin.
+The failing case runs at ss_hot at the top code, 31: BIST_DONE rises and BIST_PASS
+stays low, with no check's decision changing DOUT before its sampling edge, because
+the StrongARM does not resolve within the evaluation phase. The channel bench at
+2.5 GHz, below that rate, makes 99 errors in 205 decisions at ss_hot
+(channel_fast_slow_errors), and none at tt. Both runs are in CI (self_test_fail,
+self_test_fail_done).
 
-The failing case runs at ss_hot at the top code, 31, where the ring runs at
-2.65 GHz: BIST_DONE rises and BIST_PASS stays low, with no check's decision changing
-DOUT before its sampling edge, because the StrongARM does not resolve within the
-evaluation phase. The channel bench at 2.5 GHz, below that rate, makes 99 errors in
-205 decisions at ss_hot (channel_fast_slow_errors), and none at tt. At tt no code of
-the self-test range reaches a rate at which the channel errs, which is why the
-failing case is at ss_hot. Both runs are in CI (self_test_fail, self_test_fail_done).
-
-DOUT is held for 7297 ps after its sampling edge at code 26 at tt, and 11829 ps at
-ss_hot (self_test_hold), because a good slicer's second decision at ARM's rise
+DOUT is held for 6964 ps after its sampling edge at code 24 at tt, and 11057 ps
+at ss_hot (self_test_hold), because a good slicer's second decision at ARM's rise
 repeats the checked one and DOUT next moves at a later check. In the failing case
-the second decision corrects an unresolved check, and DOUT moves 1313 ps after the
-sampling edge (self_test_fail_hold), against the 100 ps required. These come from
-the CI run; the runs outside CI above were made before the hold was measured.
+the second decision corrects an unresolved check, and DOUT moves 1287 ps after the
+sampling edge (self_test_fail_hold), against the 100 ps required.
+
+`make test-mode-sweep` (codes 22, 25, 26 and 27 at tt, 2.17 to 2.97 GHz) and `make
+test-mode-long-stub` (10 cm of open stub at code 24) were not run with the second
+ring. With the first ring they gave: the highest passing code at tt at 2.53 GHz,
+where the channel bench is error-free at 2.5 GHz and makes 86 errors in 205
+decisions at 3.3 GHz (one run of the channel testbench with its pattern and clock at
+3.3 GHz, made while designing; that deck is not kept); a pass with the 10 cm stub,
+because the sign changes at E1 and the latch evaluates after E3, two CLK_DIV cycles
+later, while the stub's round trip is 1.34 ns. At the top of the self-test range
+(1.2 ns a CLK_DIV cycle, 2.4 ns from E1 to E3) a 10 cm stub leaves about 1 ns,
+which the 2 cm condition keeps as margin.
 
 Injector legs
 -------------
 
-`make test-mode-legs` runs the self-test at code 26 with the injector's source
-strips, or its sink strips, drawn 1 % longer, in copies of the project under
-build/legs, at ss_cold and ff_cold. These copies integrate with the trapezoidal
-method, because with gear the run at ss_cold stops at its start (Design failures,
-Test-mode run stalled at its start). The line common mode is the median over the
-run of the mean of the two pins.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Case
-     - Line common mode (mV)
-     - BIST_DONE, BIST_PASS
-     - Margin (ps)
-     - Least input (mV)
-   * - ss_cold, source strips 1 % long
-     - 673.8
-     - 1, 1
-     - 2426
-     - 8.95
-   * - ss_cold, sink strips 1 % long
-     - 677.3
-     - 1, 1
-     - 2426
-     - 8.94
-   * - ff_cold, source strips 1 % long
-     - 824.9
-     - 1, 1
-     - 1072
-     - 10.95
-   * - ff_cold, sink strips 1 % long
-     - 829.2
-     - 1, 1
-     - 1072
-     - 10.94
-
-The common mode stays inside 0.65 to 0.85 V; the centre tap alone would give
-0.625 x VDDA, 675 mV at 1.08 V and 825 mV at 1.32 V. Every case passes. At ff_cold,
-code 26 runs at 3.43 GHz, above the self-test range, and still passes. Each case was
-run once, after the CI run of this release.
+`make test-mode-legs` runs the self-test with the injector's source strips, or its
+sink strips, drawn 1 % longer, in copies of the project under build/legs, at
+ss_cold and ff_cold, integrating with the trapezoidal method (Design failures,
+Test-mode run stalled at its start). It was last run with the first ring, at its
+code 26 (2.6 GHz at ss_cold, 3.43 GHz at ff_cold), and not with the second. Every
+case passed, and the line common mode stayed inside 0.65 to 0.85 V: 673.8 and
+677.3 mV at ss_cold, 824.9 and 829.2 mV at ff_cold, for source and sink strips 1 %
+long, against the centre tap's 0.625 x VDDA (675 mV at 1.08 V and 825 mV at
+1.32 V). The target now runs code 24.
 
 Logic
 -----
@@ -538,6 +490,11 @@ platform on bist at a CLK_DIV period of 1.2 ns, with the slow and fast libraries
 repaired together. The constraints put a 5 % derate on every delay, early and
 late, 0.05 ns of clock uncertainty, and input and output delays of 20 % of the
 period. BIST_RST_N is a false path, because the core synchronises its release.
+CLK_DIV reaches the logic through the divider's level shifter, whose delay the
+constraints give as the clock's source latency: 0.14 to 0.18 ns at the slow corner
+and 0.055 to 0.07 ns at the fast one, from the crossing bench with VDDA and VDDD at
+either end of their ranges. The input and output delays move with it, because the
+self-test loop from ARM to DOUT starts and ends on this clock.
 After routing, each corner is timed in its own OpenROAD session, with only its
 library loaded and the parasitics extracted by the flow.
 
@@ -550,12 +507,12 @@ library loaded and the parasitics extracted by the flow.
      - Hold slack (ns)
    * - slow
      - slow_1p08V_125C
-     - 0.044
-     - 0.241
+     - 0.005
+     - 0.222
    * - fast
      - fast_1p32V_m40C
-     - 0.548
-     - 0.073
+     - 0.533
+     - 0.065
 
 Detailed routing ended with no violation. The flow took 49 to 53 s of wall time on
 two cores.

@@ -77,13 +77,13 @@ signoff/pending.
 | offset sigma, 50 mismatch samples (mV) | at most 4 | 2.32 | | 2.22 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
 | supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
-| ring, lowest code (GHz) | at most 0.6 | 0.359 | 0.226 | 0.243 | 0.551 | met |
-| ring, highest code (GHz) | at least 2.5 | 4.28 | 2.64 | 2.60 | 6.62 | met |
-| ring, least coarse overlap (%) | at least 1 | 19.6 | 17.3 | 19.3 | 21.1 | met |
+| ring, lowest code (GHz) | at most 0.6 | 0.354 | 0.206 | 0.199 | 0.575 | met |
+| ring, highest code (GHz) | at least 2.5 | 4.54 | 2.87 | 2.90 | 6.79 | met |
+| ring, least coarse overlap (%) | at least 1 | 33.7 | 29.5 | 42.2 | 35.4 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
 | model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.09 | 1.84 | 3.17 | 3.32 | met |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | met, Icarus |
-| setup and hold slack at 1.2 ns, 5 % derate (ns) | at least 0 | 0.044 (slow), 0.073 (fast) | | | | met, routed |
+| setup and hold slack at 1.2 ns, 5 % derate, level shifter in the clock path (ns) | at least 0 | 0.005 (slow), 0.065 (fast) | | | | met, routed |
 | routing violations | 0 | 0 | | | | met |
 
 The project's own rows, from the design review:
@@ -102,23 +102,29 @@ The project's own rows, from the design review:
 | preamp output common mode (mV) | at least 780 | 875 | 798 | 854 | 933 | met |
 | preamp tail Vds - Vdsat, test mode on (mV) | at least 50 | 182 | 99 | 92 | 268 | met |
 | divider miscounts at the ring's top code | 0 | 0 | 0 | 0 | 0 | met |
-| latch clock duty over every ring code (%) | 45 to 55 | 43.1 to 47.3 | 42.5 to 47.3 | 47.1 to 53.2 | 43.5 to 47.2 | open (lower bound) |
+| supply current with the ring's top code set, test mode off (mA) | at most 1.0 | 0.831 | | | | met |
+| latch clock duty over every ring code (%) | 45 to 55 | 47.9 to 51.4 | 50.1 to 52.8 | 46.7 to 51.5 | 49.9 to 52.8 | met |
+| RING_CLK duty over every ring code (%) | 47 to 53 | 49.1 to 51.4 | 47.3 to 50.8 | 48.7 to 53.7* | 47.3 to 50.4 | open at ss_cold |
+| largest step between code frequencies, all codes sorted, 0.6 to 2.5 GHz (%) | at most 12 | 10.4 | 10.6 | 10.1 | 11.5 | met |
+| stretch: highest code on the schematic (GHz) | at least 2.8 | | 2.87 | 2.90 | | met, gates nothing |
 | ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
-| top code, 20 mismatch samples: frequency (GHz) | at least 2.5 | | | 2.55 | | met |
-| top code, 20 mismatch samples: latch clock and divider | no miss | | | 9 and 4 samples fail | | open |
-| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 46.7 to 53.1 | 45.7 to 52.9 | 46.0 to 53.5 | 46.7 to 53.0 | met |
+| top code, 20 mismatch samples: frequency (GHz) | at least 2.5 (stretch 2.7) | | | 2.88 | | met |
+| top code, 20 mismatch samples: latch clock and divider | no miss | | | no miss | | met |
+| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 48.4 to 51.5 | 43.5* to 50.4 | 44.7* to 55.3* | 46.7 to 52.6 | open at ss_hot and ss_cold |
 | burst gate extra and missing phases, ten ARM falls a code | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
-| burst gate, ARM's rise to the latch clock held high (ring periods) | at most 3 | 1.18 | 1.80 | 1.76 | 0.88 | met |
-| self-test at code 26, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.24 GHz) | high, high (1.39 GHz) | | | met |
-| self-test sampling margin (ps) | at least 0 | 1624 | 2597 | | | met |
-| self-test, DOUT held after its sampling edge (ps) | at least 100 | 7297 | 11829 | | | met |
+| burst gate, ARM's rise to the latch clock held high (ring periods) | at most 3 | 1.48 | 2.00 | 2.02 | 1.00 | met |
+| supply crossings with VDDD at 1.08 and 1.32 V: CLK_DIV counts, duty 45 to 55 %, levels within 10 % of VDDD; ARM, SIGN and DOUT at full levels; 16 rows | as each row | met | met | met | met | met |
+| level shifter delay into the logic's clock pin, both VDDD ends (ps) | 55 to 180 | 92 to 98 | 146 to 165 | 148 to 172 | 61 to 65 | met |
+| self-test at code 24, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.31 GHz) | high, high (1.46 GHz) | | | met |
+| self-test sampling margin (ps) | at least 0 | 1682 | 2623 | | | met |
+| self-test, DOUT held after its sampling edge (ps) | at least 100 | 6964 | 11057 | | | met |
 | RING_MON period over the ring period | 255 to 257 | 256.0 | 256.0 | | | met |
 | injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.98 | | | met |
-| self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.65 GHz) | | | met |
-| the same run, DOUT held after its sampling edge (ps) | at least 100 | | 1313 | | | met |
+| self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.89 GHz) | | | met |
+| the same run, DOUT held after its sampling edge (ps) | at least 100 | | 1287 | | | met |
 | wrong decisions at 2.5 GHz, below that rate | at least 1 | | 99 | | | met |
 
-The open rows stand in signoff/pending with their causes and the attempts made. Five planted faults are caught in CI: two circuit slips whose rows fail (short
+A figure marked with an asterisk misses its bound. The open rows stand in signoff/pending with their causes and the attempts made. Five planted faults are caught in CI: two circuit slips whose rows fail (short
 strips in the undrawn injector, caught by injected_positive_law, and the preamp
 loads drawn at half their length, caught by preamp_gain, which also moves the
 model's gain), two StrongARM slips caught by its LVS (an uncrossed pair in its
@@ -157,7 +163,7 @@ failing item stands in signoff/pending.
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
     make logic      # the self-test logic's testbench in Icarus (make reset-test, make flow)
     make datasheet  # the datasheet's curves, from the last whole run
-    make test-mode-sweep test-mode-long-stub test-mode-legs  # self-test runs outside CI, recorded in doc/self_test.rst
+    make test-mode-sweep test-mode-long-stub test-mode-parted test-mode-legs  # self-test runs outside CI, recorded in doc/self_test.rst
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
