@@ -96,7 +96,7 @@ signoff/pending.
    * - CLK to DOUT delay at 10 mV, 0.75 V common mode (ps)
      - at most 350
      - 154.2
-     - 268.4
+     - 269.3
      - 269.7
      - 98.0
      - extracted
@@ -165,10 +165,10 @@ signoff/pending.
      - schematic
    * - model delay against the extracted channel, 2 to 100 mV (%)
      - at most 15
-     - 2.09
-     - 1.84
-     - 3.17
-     - 3.32
+     - 2.56
+     - 1.85
+     - 3.16
+     - 3.52
      - model and extracted
    * - wrong decisions at 2.5 GHz (stretch)
      - 0

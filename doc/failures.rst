@@ -496,18 +496,23 @@ to nmos strength changes across the corners far more than that of the short outp
 inverter that reads the ring. RING_CLK's duty followed, to 19 to 34 % at ff_cold.
 With legs of L = 0.13 um wherever the width allows, the middle is 0.47 to 0.51 of
 VDDA at every corner and the clocks' duty is within a few percent of 50 %. The
-smallest legs are still longer, and their nmos partners are 1.4 times longer than
-their conductance alone asks, which holds the lowest bank's middle at 0.47 to 0.51.
+smallest legs are still longer, and their nmos partners are about 1.45 times longer
+than their conductance alone asks. The lowest bank's middle still moves with
+temperature, from 0.47 of VDDA at ss_cold to 0.50 at ss_hot: with partners 1.25
+times longer it sat at 0.45 to 0.47 and RING_CLK ran at 55.5 % at ss_cold, with 1.6
+times at 0.51 to 0.52 and 45.3 % at ss_hot. RING_CLK's duty is 53.7 % at the lowest
+codes at ss_cold, against the project's 53 %, and that row is open.
 
 Second ring: a current-mirror nmos side
 ---------------------------------------
 
-An nmos side mirrored from a replica of the pmos dac puts two current sources in
-series through the ring. Their difference has nowhere to go but the rails, so the
-stronger source's rail runs to its supply and that edge is no longer starved. The
-nmos side is instead a mirror image of the pmos dac, leg for leg on the same code
-lines, so both rails are set by conductances and their middle by the pmos to nmos
-ratio of short devices, which the output inverter's threshold follows.
+This case was worked by hand and not built. An nmos side mirrored from a replica of
+the pmos dac puts two current sources in series through the ring. Their difference
+has nowhere to go but the rails, so the stronger source's rail runs to its supply
+and that edge is no longer starved. The nmos side is instead a mirror image of the
+pmos dac, leg for leg on the same code lines, so both rails are set by conductances
+and their middle by the pmos to nmos ratio of short devices, which the output
+inverter's threshold follows.
 
 Tuning steps with binary fine legs
 ----------------------------------
@@ -521,7 +526,7 @@ Each bank now adds one leg a code on a thermometer of the fine bits, so every
 code's frequency is set on its own. The leg sizes were found by running all 32
 codes at the four corners, planning a frequency for each code at ss_hot from the
 other corners' measured ratios, and moving each code's legs toward its planned
-frequency; eight rounds brought the largest step from 23 % to 11.6 %.
+frequency; nine rounds brought the largest step from 25 % to 11.5 %.
 
 The lowest bank's legs are long, and their frequency follows temperature
 differently from the others': at ss_cold the lowest bank runs 7 to 19 % faster
@@ -533,11 +538,15 @@ Ring bench time with a gate for every leg
 -----------------------------------------
 
 With a nand and an inverter of the kit driving every leg pair, the ring bench took
-about 20 minutes a corner on one core, against 4 minutes for the first ring. The
-lower banks now share a switch at each rail and the legs take the thermometer lines
-directly, the divider's input is replaced in the ring bench by its load (the ring_top
-and divider benches run the divider itself), and the lower coarse codes run for
-32, 20 and 13 ns from a count that starts at 6 ns.
+14 to 20 minutes a corner on one core on a loaded machine, against about 4 minutes
+for the first ring in CI. The lower banks now share a switch at each rail and the
+legs take the thermometer lines directly, the divider's input is replaced in the
+ring bench by its load (the ring_top and divider benches run the divider itself),
+and each code's transient pauses at 12 and 20 ns and goes on to 36 ns only until
+RING_CLK has risen six times after 6 ns. The bench then took 30.1 core-minutes for
+the four corners in CI, against 16.6 for the first ring. Every deck of the top cell
+carries the ring's decode and legs: the delay bench at tt took 51 s of one core
+against 35 s with the first ring.
 
 RING_CLK duty under mismatch at the top code
 --------------------------------------------
@@ -550,7 +559,9 @@ mux's ring inverter widened the spread further, and in 10 of 20 samples the latc
 clock missed every cycle. A chain of three stages at a fanout of two, with stage
 four of the ring doubled to drive it, gave 45 to 50 % and no missed cycle over the
 first ten samples, and the top code was brought down to 2.87 GHz at ss_hot and
-2.89 GHz at ss_cold, which holds the 2.8 GHz margin and eases the clock path.
+2.90 GHz at ss_cold, which holds the 2.8 GHz margin and eases the clock path. In CI
+the 20 samples at ss_cold run at 2.88 to 2.95 GHz with no missed latch clock cycle
+and no miscount.
 
 Level shifter duty
 ------------------

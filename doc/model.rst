@@ -268,15 +268,15 @@ the model's, and the simulated delays are the extracted channel's.
      - 1.22
      - 3.33
    * - delay error, worst of 2 to 100 mV (%)
-     - 2.09
-     - 1.84
-     - 3.17
-     - 3.32
+     - 2.56
+     - 1.85
+     - 3.16
+     - 3.52
    * - testbench run time (core s)
-     - 61
-     - 61
-     - 55
-     - 53
+     - 102
+     - 87
+     - 78
+     - 88
 
 The compared sweep, as simulated / model (ps):
 
@@ -289,35 +289,35 @@ The compared sweep, as simulated / model (ps):
      - ss_cold
      - ff_cold
    * - 2
-     - 200.6 / 198.0
-     - 351.8 / 346.5
+     - 201.5 / 198.0
+     - 350.6 / 346.5
      - 409.2 / 406.1
-     - 130.5 / 126.1
+     - 130.7 / 126.1
    * - 5
-     - 172.8 / 169.2
+     - 173.6 / 169.2
      - 304.2 / 299.3
      - 317.4 / 319.6
-     - 108.1 / 106.9
+     - 108.4 / 106.9
    * - 10
-     - 154.2 / 153.5
+     - 155.0 / 153.5
      - 268.4 / 266.2
      - 269.1 / 269.8
-     - 98.0 / 97.7
+     - 98.3 / 97.7
    * - 20
-     - 138.2 / 139.7
+     - 139.1 / 139.7
      - 236.7 / 235.7
      - 239.2 / 234.1
-     - 89.3 / 89.8
+     - 89.7 / 89.8
    * - 50
-     - 125.4 / 125.1
-     - 209.7 / 205.9
+     - 126.3 / 125.1
+     - 209.8 / 205.9
      - 221.0 / 217.9
-     - 82.4 / 82.1
+     - 82.8 / 82.1
    * - 100
-     - 119.6 / 119.4
+     - 120.4 / 119.4
      - 198.5 / 197.8
-     - 210.5 / 217.2
-     - 79.0 / 79.7
+     - 210.6 / 217.2
+     - 79.4 / 79.7
 
 The row is met at every corner, with the largest error (3.3 %) at 2 mV at
 ff_cold. Each run of the testbench took about one minute of one core in CI, most

@@ -96,6 +96,10 @@ def ring_plot(spec, output):
     for edge in (0.6, 2.5):
         axes.axhline(edge, color="grey", linewidth=0.8, linestyle="--")
     axes.set_yscale("log")
+    ticks = [0.2, 0.3, 0.6, 1, 1.5, 2.5, 3.3, 5, 7]
+    axes.set_yticks(ticks)
+    axes.set_yticklabels([f"{tick:g}" for tick in ticks])
+    axes.minorticks_off()
     axes.set_xlabel("code (COARSE x 8 + FINE)")
     axes.set_ylabel("ring frequency (GHz)")
     axes.grid(True, which="both", alpha=0.3)

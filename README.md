@@ -71,7 +71,7 @@ signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay, clock to DOUT (ps) | at most 350 | 154.2 | 268.4 | 269.7 | 98.0 | met, core cells extracted |
+| delay, clock to DOUT (ps) | at most 350 | 154.2 | 269.3 | 269.7 | 98.0 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
 | offset sigma, 50 mismatch samples (mV) | at most 4 | 2.32 | | 2.22 | | met |
@@ -81,7 +81,7 @@ signoff/pending.
 | ring, highest code (GHz) | at least 2.5 | 4.54 | 2.87 | 2.90 | 6.79 | met |
 | ring, least coarse overlap (%) | at least 1 | 33.7 | 29.5 | 42.2 | 35.4 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
-| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.09 | 1.84 | 3.17 | 3.32 | met |
+| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.56 | 1.85 | 3.16 | 3.52 | met |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | met, Icarus |
 | setup and hold slack at 1.2 ns, 5 % derate, level shifter in the clock path (ns) | at least 0 | 0.005 (slow), 0.065 (fast) | | | | met, routed |
 | routing violations | 0 | 0 | | | | met |
@@ -167,7 +167,7 @@ failing item stands in signoff/pending.
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
-BENCH = delay, ring, preamp or model. The model testbench takes about 1 minute of
+BENCH = delay, ring, preamp or model. The model testbench takes about 1.5 minutes of
 one core a corner. .ci/run installs what CI needs and calls `make test`, which
 prints the run time of each bench after each configuration's run
 (benches/runtime.py); .ci/run then prints the whole run's wall time and
