@@ -7,8 +7,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_logic}
 
 * ring clocks on vdda
-* The top rate is above the ring's top code at the corner's VDDA (7.3 GHz at 1.32 V,
-* 4.9 GHz at 1.2 V, 3.1 GHz at 1.08 V), with the ring's own edges. That ring clock
+* The top rate is above the ring's top code at the corner's VDDA (6.8 GHz at 1.32 V,
+* 4.5 GHz at 1.2 V, 2.9 GHz at 1.08 V), with the ring's own edges. That ring clock
 * stops low at 12 ns, so that the shifter's static current can be read after it.
 .param ring_ghz = 3.3
 .param top_ghz = {vdd > 1.26 ? 8 : (vdd > 1.14 ? 5.5 : 3.6)}
