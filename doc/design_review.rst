@@ -244,7 +244,7 @@ is named.
      - Shorter offset trials, a ring bench that stops each code after six periods,
        and each bench's run time in the CI log.
      - a timed whole run on a clean clone
-     - open: the CI run of this release took 49 minutes and 248 core-minutes; the second ring's decode and 64 dac legs make every deck of the top cell about 1.45 times slower (delay bench at tt, 51 s against 35 s), and the offset, channel and test-mode benches most
+     - open: the CI run of this release took 41 minutes and 227 core-minutes; the second ring's decode and 64 dac legs make every deck of the top cell about 1.45 times slower (delay bench at tt, 51 s against 35 s), and the test-mode, offset and channel benches most
    * - 25
      - The burst gate was tuned to the first ring's duty and supply with under 1 %
        of margin.
