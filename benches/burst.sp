@@ -7,7 +7,8 @@ vanalog vdda 0 {vdd}
 
 * ring code: the lowest, then the fastest at or below 3.3 GHz, from the ring bench
 * Codes 22 (3.25 GHz) at 1.32 V and 23 (3.20 GHz) at 1.2 V; at 1.08 V the last
-* code, 31, runs at 2.87 GHz. The codes follow VDDA, which the ring runs on.
+* code, 31, runs at 2.87 GHz. The codes follow VDDA, which the ring runs on. On
+* fast silicon at 1.08 V code 31 runs at 4.5 GHz, so those crossings set top_code.
 .param top_code = {vdd > 1.3 ? 22 : (vdd > 1.15 ? 23 : 31)}
 .param use_top = 0
 .param code = {use_top * top_code}
@@ -25,12 +26,10 @@ rclk clk_src clk 50
 
 * arm falls every 10 1/9 ring periods, so ten falls step 1/9 of a period and leave
 * no gap over 1/8 of it while the period is known to 0.15 %
-* The control block measures the settled period first and sets ring_period from it.
+* The control block measures the settled period first and then sets the pulse.
 * Arm stays low for 6.5 periods, against 8 in the self-test, because the burst
 * ends up to 5.7 periods after the fall at the top code on slow silicon.
-.param ring_period = 1n
-.param arm_start = 100n
-varm arm_src 0 pulse({vdd_logic} 0 {arm_start} 50p 50p {6.5 * ring_period} {(10 + 1 / 9) * ring_period})
+varm arm_src 0 pulse({vdd_logic} 0 1u 50p 50p 1n 2n)
 rarm arm_src arm 50
 
 * the ring, the burst gate, the clock mux into the latch, and the divider
@@ -50,12 +49,19 @@ xcr resetb 0 cparasitic c=2f
 .control
 save arm latch_clk ring_clk vddd vdda code_mon
 
+* Steps of at most 20 ps moved each phase at tt by less than 0.02 % of the period
+* against steps of at most 10 ps.
+
 * lowest code, period of the settled ring with arm still high
-* The lowest code slows by 4 % over its first 50 ns at ss_hot, so it is timed from 56 ns.
+* The lowest code slows by 4 % over its first 50 ns at ss_hot, so it is timed from
+* 56 ns. The run pauses at 76 ns, arm's pulse is set from the period, and the run
+* goes on.
 alterparam use_top = 0
 reset
-tran 10p 76n 0 10p
+stop when time = 76n
+tran 10p 1u 0 20p
 meas tran supply find v(vdda) at=2n
+meas tran logic find v(vddd) at=2n
 let half = supply / 2
 let first = 0
 let final = 0
@@ -63,26 +69,27 @@ meas tran first when v(ring_clk)=$&half rise=1 td=56n
 meas tran final when v(ring_clk)=$&half rise=4 td=56n
 let period = (final - first) / 3
 if period > 0
-  set period = "$&period"
-  let start = final + period
+  let start = 76e-9 + period
   let stop = start + 10 * (10 + 1 / 9) * period
-  set start = "$&start"
-  set stop = "$&stop"
-  alterparam ring_period = $period
-  alterparam arm_start = $start
-  reset
-  tran 10p $stop 0 10p
+  let low = 6.5 * period
+  let every = (10 + 1 / 9) * period
+  set arm = "$&logic 0 $&start 50p 50p $&low $&every"
+  alter @varm[pulse] = [ $arm ]
+  stop when time = $&stop
+  resume
   wrdata burst_low.txt v(arm) v(latch_clk) v(ring_clk) v(vddd) v(vdda)
 else
   echo "error: the ring does not run at the lowest code"
 end
 destroy all
 
-* top code
+* top code, paused at 14 ns in the same way
 alterparam use_top = 1
 reset
-tran 10p 14n 0 10p
+stop when time = 14n
+tran 10p 1u 0 20p
 meas tran supply find v(vdda) at=2n
+meas tran logic find v(vddd) at=2n
 let half = supply / 2
 let first = 0
 let final = 0
@@ -90,15 +97,14 @@ meas tran first when v(ring_clk)=$&half rise=1 td=8n
 meas tran final when v(ring_clk)=$&half rise=13 td=8n
 let period = (final - first) / 12
 if period > 0
-  set period = "$&period"
-  let start = final + period
+  let start = 14e-9 + period
   let stop = start + 10 * (10 + 1 / 9) * period
-  set start = "$&start"
-  set stop = "$&stop"
-  alterparam ring_period = $period
-  alterparam arm_start = $start
-  reset
-  tran 10p $stop 0 10p
+  let low = 6.5 * period
+  let every = (10 + 1 / 9) * period
+  set arm = "$&logic 0 $&start 50p 50p $&low $&every"
+  alter @varm[pulse] = [ $arm ]
+  stop when time = $&stop
+  resume
   meas tran code find v(code_mon) at=2n
   echo "top_code = $&code"
   wrdata burst_top.txt v(arm) v(latch_clk) v(ring_clk) v(vddd) v(vdda)

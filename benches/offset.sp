@@ -46,11 +46,12 @@ let minus = -preset
 alter vtrialp dc = $&preset
 alter vtrialn dc = $&minus
 
-* Six trials leave a bracket 0.63 mV wide, whose middle is taken (0.18 mV rms
-* against a sigma near 2.5 mV). The first two trials give the line's gain and
-* offset, which carry it to the pins, so the termination's spread stays out.
+* Five trials leave a bracket 1.25 mV wide, whose middle is taken (0.36 mV rms,
+* which adds 1.2 % to a sigma near 2.3 mV). The first two trials give the line's
+* gain and offset, which carry it to the pins, so the termination's spread stays
+* out. Steps of at most 20 ps left a sample at ss_cold 1 uV from its value with 5 ps.
 let n = 0
-repeat 6
+repeat 5
   let trial = ($low + $high) / 2
   let opposite = -trial
   let settle = 625e-12 + 1.6e-9 * n
@@ -58,7 +59,7 @@ repeat 6
   stop when time = $&settle
   stop when time = $&read
   if n eq 0
-    tran 5p 9.8n 0 5p
+    tran 5p 8.2n 0 20p
   else
     resume
   end

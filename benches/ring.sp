@@ -15,14 +15,15 @@ while k < 32
   reset
 
 * Each code runs until RING_CLK has risen six times after the 6 ns at which the
-* count starts: the transient pauses at 12 and 20 ns and goes on to 36 ns only
+* count starts: the transient pauses at 9, 12 and 20 ns and goes on to 36 ns only
 * for codes that have not, the slowest at 0.2 GHz.
   delete all
+  stop when time = 9n
   stop when time = 12n
   stop when time = 20n
   tran 2p 36n 0 10p
   let lap = 0
-  while lap < 2
+  while lap < 3
     let last = length(time) - 1
     let prev = last - 1
     let above = v(ring_clk) gt (v(vdda)[0] / 2)

@@ -255,15 +255,15 @@ A figure marked with an asterisk misses its row's bound.
      - 46.7 to 52.7
      - 44.3* to 55.3*
      - 47.1 to 52.8
-     - 40.7* to 51.9
+     - 46.8 to 51.5
      - 46.9 to 52.6
    * - burst gate extra and missing phases (0)
-     - 10*, 10*
      - 0, 0
      - 0, 0
      - 0, 0
      - 0, 0
-     - 14*, 14*
+     - 0, 0
+     - 0, 0
      - 0, 0
 
 The injected offset at 1.2 V (9.5 to 10.5 mV) is bounded at tt alone, so it is not
@@ -291,12 +291,20 @@ at the four corners:
 * at ff_hot_low (fast, 125 C, 1.08 V) the dac's pmos to nmos balance moves the
   rails' middle off the RING_CLK inverter's threshold at every code, so RING_CLK
   runs at 41 to 49 % and the latch clock at 52 to 59 %, and the codes are spaced
-  for neither the slow nor the fast corners, with a largest step of 21.8 %; the burst bench's top code, chosen from VDDA alone, is 31, which runs
-  at 4.47 GHz there, above the self-test range, and its gate misses every burst;
-* at ff_cold_vddd_high (fast, cold, VDDA at 1.08 V) the largest step is 14.2 %, and
-  the burst bench's code 31 runs at 4.53 GHz, again above the self-test range;
+  for neither the slow nor the fast corners, with a largest step of 21.8 %; the
+  burst gate passes the ring's phases there, 41.1 to 58.9 %;
+* at ff_cold_vddd_high (fast, cold, VDDA at 1.08 V) the largest step is 14.2 %;
 * at ss_fast_passives and ss_cold_vddd_high, as at ss_cold, RING_CLK runs at 53.7
   to 54.0 % at the lowest codes and the burst gate passes those phases, and the
   top code's first phase is short (44.3 %).
 
 These are listed in signoff/pending.
+
+The burst bench takes its top code from VDDA (23 at 1.2 V, 22 at 1.32 V, 31 at
+1.08 V), which fits the four corners. On fast silicon at 1.08 V code 31 runs at 4.47
+and 4.53 GHz, above the self-test range, and the first crossing run missed every
+burst there. benches/crossings.toml now sets the code to 23 (3.17 GHz) at
+ff_hot_low and ff_cold_vddd_high, and the burst rows of those two columns come from
+a run of the burst bench at each with that setting
+(`signoff sim benches/crossings.toml burst --corner CROSSING --samples 0`). No
+phase is extra or missing at either, and ff_cold_vddd_high holds every burst row.

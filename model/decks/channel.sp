@@ -48,8 +48,8 @@ alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "pins_scale = $&half"
 
-* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
-tran 1p <stop> 0 5p
+* steps of at most 20 ps, set by the truncation error at the edges
+tran 1p <stop> 0 20p
 wrdata <record> v(clk) v(xdut.latch_clk) v(dout) v(vdda) v(inp) v(inn) v(xdut.outp) v(xdut.outn)
 .endc
 .end

@@ -53,8 +53,8 @@ alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "latch_scale = $&side"
 
-* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
-tran 1p <stop> 0 5p
+* steps of at most 20 ps, set by the truncation error at the edges
+tran 1p <stop> 0 20p
 wrdata <record> v(clk) v(latch_clk) v(dout) v(vdda) v(outp) v(outn)
 .endc
 .end
