@@ -32,8 +32,8 @@ xbuf2 dout_b_y dout_b vdda 0 sg13g2_buf_2
 
 .control
 save v(dout) i(vdda) i(vddd)
-* steps of at most 5 ps; without a TMAX ngspice would hold every step to TSTEP
-tran 2p 24n 0 5p
+* steps of at most 20 ps, set by the truncation error at the edges
+tran 2p 24n 0 20p
 
 * twenty clock cycles after the line has settled
 meas tran ia avg i(vdda) from=8n to=24n
