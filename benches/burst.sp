@@ -6,10 +6,10 @@ vlogic vddd 0 {vdd_logic}
 vanalog vdda 0 {vdd}
 
 * ring code: the lowest, then the fastest at or below 3.3 GHz, from the ring bench
-* Codes 22 (3.25 GHz) at 1.32 V and 23 (3.20 GHz) at 1.2 V; at 1.08 V the last
+* Codes 21 (3.06 GHz) at 1.32 V and 23 (3.21 GHz) at 1.2 V; at 1.08 V the last
 * code, 31, runs at 2.87 GHz. The codes follow VDDA, which the ring runs on. On
 * fast silicon at 1.08 V code 31 runs at 4.5 GHz, so those crossings set top_code.
-.param top_code = {vdd > 1.3 ? 22 : (vdd > 1.15 ? 23 : 31)}
+.param top_code = {vdd > 1.3 ? 21 : (vdd > 1.15 ? 23 : 31)}
 .param use_top = 0
 .param code = {use_top * top_code}
 .include $ROOT/benches/ring_code.inc

@@ -39,67 +39,70 @@ xt7b t7b t7 vdda vss sg13g2_inv_1
 * leg's gate is driven to a rail, so its current depends on VDDA and the process
 * alone, and the nmos of a pair matches the pmos's conductance, which centres
 * the swing near half VDDA. A bank's legs share a switch at each rail, with a sixth
-* of the legs' resistance in the lower banks and a third in the top bank.
+* of the legs' resistance in the lower banks and a third in the top bank. The
+* pmos legs of the lower banks are at least 0.23 um long, not the minimum, so that
+* their strength follows the nmos partners' over process and temperature: at the
+* minimum length the rails' middle rose on fast silicon at 125 C and 1.08 V.
 
 * bank 0, codes 0 to 7
 xsp0 sp0 k0b vdda vdda sg13_lv_pmos w=5u l=0.13u
 xsn0 sn0 k0 vss vss sg13_lv_nmos w=1.9u l=0.13u
-xp00 vring vss sp0 vdda sg13_lv_pmos w=0.199u l=0.13u
-xn00 vgnd vdda sn0 vss sg13_lv_nmos w=0.15u l=0.304u
-xp01 vring t1b sp0 vdda sg13_lv_pmos w=0.15u l=1.741u
-xn01 vgnd t1 sn0 vss sg13_lv_nmos w=0.15u l=5.417u
+xp00 vring vss sp0 vdda sg13_lv_pmos w=0.45u l=0.349u ng=3
+xn00 vgnd vdda sn0 vss sg13_lv_nmos w=0.150u l=0.284u
+xp01 vring t1b sp0 vdda sg13_lv_pmos w=0.150u l=1.699u
+xn01 vgnd t1 sn0 vss sg13_lv_nmos w=0.150u l=4.940u
 xp02 vring t2b sp0 vdda sg13_lv_pmos w=0.15u l=0.675u
-xn02 vgnd t2 sn0 vss sg13_lv_nmos w=0.15u l=2.099u
+xn02 vgnd t2 sn0 vss sg13_lv_nmos w=0.150u l=1.962u
 xp03 vring t3b sp0 vdda sg13_lv_pmos w=0.15u l=0.718u
-xn03 vgnd t3 sn0 vss sg13_lv_nmos w=0.15u l=2.233u
+xn03 vgnd t3 sn0 vss sg13_lv_nmos w=0.150u l=2.087u
 xp04 vring t4b sp0 vdda sg13_lv_pmos w=0.15u l=0.621u
-xn04 vgnd t4 sn0 vss sg13_lv_nmos w=0.15u l=1.931u
-xp05 vring t5b sp0 vdda sg13_lv_pmos w=0.15u l=0.141u
-xn05 vgnd t5 sn0 vss sg13_lv_nmos w=0.15u l=0.437u
+xn04 vgnd t4 sn0 vss sg13_lv_nmos w=0.150u l=1.805u
+xp05 vring t5b sp0 vdda sg13_lv_pmos w=0.3u l=0.258u ng=2
+xn05 vgnd t5 sn0 vss sg13_lv_nmos w=0.150u l=0.408u
 xp06 vring t6b sp0 vdda sg13_lv_pmos w=0.15u l=0.349u
-xn06 vgnd t6 sn0 vss sg13_lv_nmos w=0.15u l=1.086u
-xp07 vring t7b sp0 vdda sg13_lv_pmos w=0.337u l=0.13u
-xn07 vgnd t7 sn0 vss sg13_lv_nmos w=0.157u l=0.13u
+xn06 vgnd t6 sn0 vss sg13_lv_nmos w=0.150u l=1.015u
+xp07 vring t7b sp0 vdda sg13_lv_pmos w=0.6u l=0.317u ng=4
+xn07 vgnd t7 sn0 vss sg13_lv_nmos w=0.168u l=0.130u
 
 * bank 1, codes 8 to 15
 xsp1 sp1 k1b vdda vdda sg13_lv_pmos w=9.1u l=0.13u ng=2
 xsn1 sn1 k1 vss vss sg13_lv_nmos w=3.3u l=0.13u
-xp10 vring vss sp1 vdda sg13_lv_pmos w=0.448u l=0.13u
-xn10 vgnd vdda sn1 vss sg13_lv_nmos w=0.208u l=0.13u
+xp10 vring vss sp1 vdda sg13_lv_pmos w=0.75u l=0.306u ng=5
+xn10 vgnd vdda sn1 vss sg13_lv_nmos w=0.254u l=0.187u
 xp11 vring t1b sp1 vdda sg13_lv_pmos w=0.15u l=0.546u
-xn11 vgnd t1 sn1 vss sg13_lv_nmos w=0.15u l=1.699u
-xp12 vring t2b sp1 vdda sg13_lv_pmos w=0.171u l=0.13u
-xn12 vgnd t2 sn1 vss sg13_lv_nmos w=0.15u l=0.355u
+xn11 vgnd t1 sn1 vss sg13_lv_nmos w=0.150u l=1.588u
+xp12 vring t2b sp1 vdda sg13_lv_pmos w=0.45u l=0.36u ng=3
+xn12 vgnd t2 sn1 vss sg13_lv_nmos w=0.150u l=0.332u
 xp13 vring t3b sp1 vdda sg13_lv_pmos w=0.15u l=0.231u
-xn13 vgnd t3 sn1 vss sg13_lv_nmos w=0.15u l=0.719u
-xp14 vring t4b sp1 vdda sg13_lv_pmos w=0.296u l=0.13u
-xn14 vgnd t4 sn1 vss sg13_lv_nmos w=0.15u l=0.205u
-xp15 vring t5b sp1 vdda sg13_lv_pmos w=0.15u l=0.18u
-xn15 vgnd t5 sn1 vss sg13_lv_nmos w=0.15u l=0.559u
-xp16 vring t6b sp1 vdda sg13_lv_pmos w=0.15u l=0.137u
-xn16 vgnd t6 sn1 vss sg13_lv_nmos w=0.15u l=0.426u
-xp17 vring t7b sp1 vdda sg13_lv_pmos w=0.226u l=0.13u
-xn17 vgnd t7 sn1 vss sg13_lv_nmos w=0.15u l=0.269u
+xn13 vgnd t3 sn1 vss sg13_lv_nmos w=0.150u l=0.672u
+xp14 vring t4b sp1 vdda sg13_lv_pmos w=0.45u l=0.265u ng=3
+xn14 vgnd t4 sn1 vss sg13_lv_nmos w=0.150u l=0.192u
+xp15 vring t5b sp1 vdda sg13_lv_pmos w=0.3u l=0.356u ng=2
+xn15 vgnd t5 sn1 vss sg13_lv_nmos w=0.150u l=0.522u
+xp16 vring t6b sp1 vdda sg13_lv_pmos w=0.3u l=0.247u ng=2
+xn16 vgnd t6 sn1 vss sg13_lv_nmos w=0.150u l=0.398u
+xp17 vring t7b sp1 vdda sg13_lv_pmos w=0.45u l=0.326u ng=3
+xn17 vgnd t7 sn1 vss sg13_lv_nmos w=0.150u l=0.251u
 
 * bank 2, codes 16 to 23
 xsp2 sp2 k2b vdda vdda sg13_lv_pmos w=60.3u l=0.13u ng=12
 xsn2 sn2 k2 vss vss sg13_lv_nmos w=27.7u l=0.13u ng=6
-xp20 vring vss sp2 vdda sg13_lv_pmos w=1.031u l=0.13u
-xn20 vgnd vdda sn2 vss sg13_lv_nmos w=0.479u l=0.13u
-xp21 vring t1b sp2 vdda sg13_lv_pmos w=0.768u l=0.13u
-xn21 vgnd t1 sn2 vss sg13_lv_nmos w=0.357u l=0.13u
-xp22 vring t2b sp2 vdda sg13_lv_pmos w=0.168u l=0.13u
-xn22 vgnd t2 sn2 vss sg13_lv_nmos w=0.15u l=0.361u
-xp23 vring t3b sp2 vdda sg13_lv_pmos w=0.247u l=0.13u
-xn23 vgnd t3 sn2 vss sg13_lv_nmos w=0.15u l=0.245u
-xp24 vring t4b sp2 vdda sg13_lv_pmos w=0.33u l=0.13u
-xn24 vgnd t4 sn2 vss sg13_lv_nmos w=0.154u l=0.13u
-xp25 vring t5b sp2 vdda sg13_lv_pmos w=0.425u l=0.13u
-xn25 vgnd t5 sn2 vss sg13_lv_nmos w=0.197u l=0.13u
-xp26 vring t6b sp2 vdda sg13_lv_pmos w=0.57u l=0.13u
-xn26 vgnd t6 sn2 vss sg13_lv_nmos w=0.265u l=0.13u
-xp27 vring t7b sp2 vdda sg13_lv_pmos w=6.516u l=0.13u
-xn27 vgnd t7 sn2 vss sg13_lv_nmos w=3.03u l=0.13u
+xp20 vring vss sp2 vdda sg13_lv_pmos w=1.650u l=0.292u ng=11
+xn20 vgnd vdda sn2 vss sg13_lv_nmos w=0.531u l=0.180u
+xp21 vring t1b sp2 vdda sg13_lv_pmos w=1.200u l=0.282u ng=8
+xn21 vgnd t1 sn2 vss sg13_lv_nmos w=0.397u l=0.180u
+xp22 vring t2b sp2 vdda sg13_lv_pmos w=0.450u l=0.346u ng=3
+xn22 vgnd t2 sn2 vss sg13_lv_nmos w=0.150u l=0.324u
+xp23 vring t3b sp2 vdda sg13_lv_pmos w=0.450u l=0.295u ng=3
+xn23 vgnd t3 sn2 vss sg13_lv_nmos w=0.150u l=0.220u
+xp24 vring t4b sp2 vdda sg13_lv_pmos w=0.600u l=0.311u ng=4
+xn24 vgnd t4 sn2 vss sg13_lv_nmos w=0.248u l=0.180u
+xp25 vring t5b sp2 vdda sg13_lv_pmos w=0.750u l=0.309u ng=5
+xn25 vgnd t5 sn2 vss sg13_lv_nmos w=0.248u l=0.180u
+xp26 vring t6b sp2 vdda sg13_lv_pmos w=0.900u l=0.281u ng=6
+xn26 vgnd t6 sn2 vss sg13_lv_nmos w=0.302u l=0.180u
+xp27 vring t7b sp2 vdda sg13_lv_pmos w=6.321u l=0.130u
+xn27 vgnd t7 sn2 vss sg13_lv_nmos w=2.939u l=0.130u
 
 * bank 3, codes 24 to 31
 xsp3 sp3 k3b vdda vdda sg13_lv_pmos w=170.6u l=0.13u ng=34

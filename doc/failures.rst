@@ -606,3 +606,32 @@ mux's delay, or a faster ring branch in the mux, is the fix still to be made. Th
 burst bench now holds ARM low for 6.5 ring periods instead of 5.5, because at
 ss_cold the burst's last edge came up to 5.67 periods after ARM fell, just after
 ARM rose again, and the record counted a complete burst as extra and missing.
+
+RING_CLK duty on fast, hot silicon at 1.08 V
+--------------------------------------------
+
+At the crossing ff_hot_low (fast, 125 C, 1.08 V) the rails' middle sat at 0.50 to
+0.54 of VDDA, above the RING_CLK inverter's threshold, and RING_CLK ran at 41 to
+49 % at every code and the latch clock at 52 to 59 %. At ss_cold the lowest bank's
+middle sat at 0.47 and RING_CLK ran at 53.7 %. These changes were run in a scratch
+harness of the ring, the clock mux and the StrongARM, on twelve codes at ff_hot_low
+and ss_cold first, and failed:
+
+* the first RING_CLK inverter on vring and vgnd, with the stages' ratio, so that
+  its threshold follows the rails: RING_CLK 32 to 45 % at every corner, because
+  the VDDA inverter after it reads a swing no wider than the ring's own;
+* the second inverter on the rails as well, or a chain sized for faster edges into
+  the VDDA inverter: 28 to 52 %, and the lowest code at ss_cold fell to 0.13 GHz;
+* a longer nmos in the first inverter (1u/0.3u), to move its threshold with the
+  legs: 50 to 88 %, and RING_CLK stopped switching at the top codes.
+
+The cause was the legs themselves. A minimum-length pmos leg and its longer nmos
+partner part ways over temperature and process, and the rails' middle follows their
+ratio. The pmos legs of the three lower banks that were at the minimum length are
+now 0.23 to 0.36 um long, drawn as fingers of 0.15 um where they are wider, and
+their nmos partners were shortened about 7 %. The code map was set again over the four corners. In the
+scratch harness RING_CLK then runs at 47.7 to 52.3 % and the latch clock at 47.8
+to 54.3 % over the four corners and ff_hot_low, and the largest step is 10.2 to
+11.0 % at the four corners and 13.7 % at ff_hot_low. The top bank is unchanged.
+With the lower banks' new codes, code 22 ran at 3.31 GHz at ff_cold, above the
+burst bench's 3.3 GHz, and the bench now takes code 21 (3.06 GHz) at 1.32 V.
