@@ -39,30 +39,32 @@ xt7b t7b t7 vdda vss sg13g2_inv_1
 * leg's gate is driven to a rail, so its current depends on VDDA and the process
 * alone, and the nmos of a pair matches the pmos's conductance, which centres
 * the swing near half VDDA. A bank's legs share a switch at each rail, with a sixth
-* of the legs' resistance in the lower banks and a third in the top bank. The
-* pmos legs of the lower banks are at least 0.23 um long, not the minimum, so that
-* their strength follows the nmos partners' over process and temperature: at the
-* minimum length the rails' middle rose on fast silicon at 125 C and 1.08 V.
+* of the legs' resistance in the lower banks and a third in the top bank. Below
+* the top bank the pmos legs are fingers of 0.15 um at least 0.23 um long: a
+* minimum-length pmos keeps its strength on fast silicon at 125 C and 1.08 V while
+* the nmos legs weaken, which lifted the rails' middle and took RING_CLK to 41 %.
+* The short nmos legs of banks 1 and 2 are 0.18 um long to hold the middle down at
+* ss_cold.
 
 * bank 0, codes 0 to 7
 xsp0 sp0 k0b vdda vdda sg13_lv_pmos w=5u l=0.13u
 xsn0 sn0 k0 vss vss sg13_lv_nmos w=1.9u l=0.13u
 xp00 vring vss sp0 vdda sg13_lv_pmos w=0.45u l=0.349u ng=3
-xn00 vgnd vdda sn0 vss sg13_lv_nmos w=0.150u l=0.284u
-xp01 vring t1b sp0 vdda sg13_lv_pmos w=0.150u l=1.699u
-xn01 vgnd t1 sn0 vss sg13_lv_nmos w=0.150u l=4.940u
-xp02 vring t2b sp0 vdda sg13_lv_pmos w=0.15u l=0.675u
-xn02 vgnd t2 sn0 vss sg13_lv_nmos w=0.150u l=1.962u
+xn00 vgnd vdda sn0 vss sg13_lv_nmos w=0.15u l=0.284u
+xp01 vring t1b sp0 vdda sg13_lv_pmos w=0.15u l=1.214u
+xn01 vgnd t1 sn0 vss sg13_lv_nmos w=0.15u l=3.529u
+xp02 vring t2b sp0 vdda sg13_lv_pmos w=0.15u l=0.767u
+xn02 vgnd t2 sn0 vss sg13_lv_nmos w=0.15u l=2.23u
 xp03 vring t3b sp0 vdda sg13_lv_pmos w=0.15u l=0.718u
-xn03 vgnd t3 sn0 vss sg13_lv_nmos w=0.150u l=2.087u
+xn03 vgnd t3 sn0 vss sg13_lv_nmos w=0.15u l=2.087u
 xp04 vring t4b sp0 vdda sg13_lv_pmos w=0.15u l=0.621u
-xn04 vgnd t4 sn0 vss sg13_lv_nmos w=0.150u l=1.805u
+xn04 vgnd t4 sn0 vss sg13_lv_nmos w=0.15u l=1.805u
 xp05 vring t5b sp0 vdda sg13_lv_pmos w=0.3u l=0.258u ng=2
-xn05 vgnd t5 sn0 vss sg13_lv_nmos w=0.150u l=0.408u
+xn05 vgnd t5 sn0 vss sg13_lv_nmos w=0.15u l=0.408u
 xp06 vring t6b sp0 vdda sg13_lv_pmos w=0.15u l=0.349u
-xn06 vgnd t6 sn0 vss sg13_lv_nmos w=0.150u l=1.015u
+xn06 vgnd t6 sn0 vss sg13_lv_nmos w=0.15u l=1.015u
 xp07 vring t7b sp0 vdda sg13_lv_pmos w=0.6u l=0.317u ng=4
-xn07 vgnd t7 sn0 vss sg13_lv_nmos w=0.168u l=0.130u
+xn07 vgnd t7 sn0 vss sg13_lv_nmos w=0.168u l=0.13u
 
 * bank 1, codes 8 to 15
 xsp1 sp1 k1b vdda vdda sg13_lv_pmos w=9.1u l=0.13u ng=2
@@ -70,39 +72,39 @@ xsn1 sn1 k1 vss vss sg13_lv_nmos w=3.3u l=0.13u
 xp10 vring vss sp1 vdda sg13_lv_pmos w=0.75u l=0.306u ng=5
 xn10 vgnd vdda sn1 vss sg13_lv_nmos w=0.254u l=0.187u
 xp11 vring t1b sp1 vdda sg13_lv_pmos w=0.15u l=0.546u
-xn11 vgnd t1 sn1 vss sg13_lv_nmos w=0.150u l=1.588u
+xn11 vgnd t1 sn1 vss sg13_lv_nmos w=0.15u l=1.588u
 xp12 vring t2b sp1 vdda sg13_lv_pmos w=0.45u l=0.36u ng=3
-xn12 vgnd t2 sn1 vss sg13_lv_nmos w=0.150u l=0.332u
+xn12 vgnd t2 sn1 vss sg13_lv_nmos w=0.15u l=0.332u
 xp13 vring t3b sp1 vdda sg13_lv_pmos w=0.15u l=0.231u
-xn13 vgnd t3 sn1 vss sg13_lv_nmos w=0.150u l=0.672u
+xn13 vgnd t3 sn1 vss sg13_lv_nmos w=0.15u l=0.672u
 xp14 vring t4b sp1 vdda sg13_lv_pmos w=0.45u l=0.265u ng=3
-xn14 vgnd t4 sn1 vss sg13_lv_nmos w=0.150u l=0.192u
+xn14 vgnd t4 sn1 vss sg13_lv_nmos w=0.15u l=0.192u
 xp15 vring t5b sp1 vdda sg13_lv_pmos w=0.3u l=0.356u ng=2
-xn15 vgnd t5 sn1 vss sg13_lv_nmos w=0.150u l=0.522u
+xn15 vgnd t5 sn1 vss sg13_lv_nmos w=0.15u l=0.522u
 xp16 vring t6b sp1 vdda sg13_lv_pmos w=0.3u l=0.247u ng=2
-xn16 vgnd t6 sn1 vss sg13_lv_nmos w=0.150u l=0.398u
+xn16 vgnd t6 sn1 vss sg13_lv_nmos w=0.15u l=0.398u
 xp17 vring t7b sp1 vdda sg13_lv_pmos w=0.45u l=0.326u ng=3
-xn17 vgnd t7 sn1 vss sg13_lv_nmos w=0.150u l=0.251u
+xn17 vgnd t7 sn1 vss sg13_lv_nmos w=0.15u l=0.251u
 
 * bank 2, codes 16 to 23
 xsp2 sp2 k2b vdda vdda sg13_lv_pmos w=60.3u l=0.13u ng=12
 xsn2 sn2 k2 vss vss sg13_lv_nmos w=27.7u l=0.13u ng=6
-xp20 vring vss sp2 vdda sg13_lv_pmos w=1.650u l=0.292u ng=11
-xn20 vgnd vdda sn2 vss sg13_lv_nmos w=0.531u l=0.180u
-xp21 vring t1b sp2 vdda sg13_lv_pmos w=1.200u l=0.282u ng=8
-xn21 vgnd t1 sn2 vss sg13_lv_nmos w=0.397u l=0.180u
-xp22 vring t2b sp2 vdda sg13_lv_pmos w=0.450u l=0.346u ng=3
-xn22 vgnd t2 sn2 vss sg13_lv_nmos w=0.150u l=0.324u
-xp23 vring t3b sp2 vdda sg13_lv_pmos w=0.450u l=0.295u ng=3
-xn23 vgnd t3 sn2 vss sg13_lv_nmos w=0.150u l=0.220u
-xp24 vring t4b sp2 vdda sg13_lv_pmos w=0.600u l=0.311u ng=4
-xn24 vgnd t4 sn2 vss sg13_lv_nmos w=0.248u l=0.180u
-xp25 vring t5b sp2 vdda sg13_lv_pmos w=0.750u l=0.309u ng=5
-xn25 vgnd t5 sn2 vss sg13_lv_nmos w=0.248u l=0.180u
-xp26 vring t6b sp2 vdda sg13_lv_pmos w=0.900u l=0.281u ng=6
-xn26 vgnd t6 sn2 vss sg13_lv_nmos w=0.302u l=0.180u
-xp27 vring t7b sp2 vdda sg13_lv_pmos w=6.321u l=0.130u
-xn27 vgnd t7 sn2 vss sg13_lv_nmos w=2.939u l=0.130u
+xp20 vring vss sp2 vdda sg13_lv_pmos w=1.65u l=0.292u ng=11
+xn20 vgnd vdda sn2 vss sg13_lv_nmos w=0.531u l=0.18u
+xp21 vring t1b sp2 vdda sg13_lv_pmos w=1.2u l=0.282u ng=8
+xn21 vgnd t1 sn2 vss sg13_lv_nmos w=0.397u l=0.18u
+xp22 vring t2b sp2 vdda sg13_lv_pmos w=0.45u l=0.346u ng=3
+xn22 vgnd t2 sn2 vss sg13_lv_nmos w=0.15u l=0.324u
+xp23 vring t3b sp2 vdda sg13_lv_pmos w=0.45u l=0.295u ng=3
+xn23 vgnd t3 sn2 vss sg13_lv_nmos w=0.15u l=0.22u
+xp24 vring t4b sp2 vdda sg13_lv_pmos w=0.6u l=0.311u ng=4
+xn24 vgnd t4 sn2 vss sg13_lv_nmos w=0.248u l=0.18u
+xp25 vring t5b sp2 vdda sg13_lv_pmos w=0.75u l=0.309u ng=5
+xn25 vgnd t5 sn2 vss sg13_lv_nmos w=0.248u l=0.18u
+xp26 vring t6b sp2 vdda sg13_lv_pmos w=0.9u l=0.281u ng=6
+xn26 vgnd t6 sn2 vss sg13_lv_nmos w=0.302u l=0.18u
+xp27 vring t7b sp2 vdda sg13_lv_pmos w=6.321u l=0.13u       ; short, holds code 23 at ss_hot and ss_cold
+xn27 vgnd t7 sn2 vss sg13_lv_nmos w=2.939u l=0.13u
 
 * bank 3, codes 24 to 31
 xsp3 sp3 k3b vdda vdda sg13_lv_pmos w=170.6u l=0.13u ng=34
