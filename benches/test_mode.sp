@@ -27,11 +27,8 @@ cpadp inp_pad 0 0.3p
 cpadn inn_pad 0 0.3p
 ccoupp inp_pad linep 10n
 ccoupn inn_pad linen 10n
-* The lines' breakpoint tolerances (rel, abs) are ten times their defaults, so they
-* set fewer breakpoints. At tt the run took a fifth less time, and its margin moved
-* by 0.7 ps.
-tlinep linep 0 openp 0 z0=50 td={stub_cm*67p} rel=10 abs=10
-tlinen linen 0 openn 0 z0=50 td={stub_cm*67p} rel=10 abs=10
+tlinep linep 0 openp 0 z0=50 td={stub_cm*67p}
+tlinen linen 0 openn 0 z0=50 td={stub_cm*67p}
 
 xdut inp inn clk dout dout_b test_en coarse1 coarse0 fine2 fine1 fine0 bist_rst_n bist_done bist_pass ring_mon vdda vddd 0 antslicer
 

@@ -24,10 +24,13 @@ below. The other rows come from the first run.
 The ring's second design, on VDDA with the burst gate and the divider, changed the
 ring, ring_top, divider and burst rows. Those four benches were run again at every
 crossing on the second design, with the same command for one bench at a time
-(`signoff sim benches/crossings.toml BENCH --corner` every crossing `--samples 0`),
-and their rows below come from that run. The preamp, noise, injector and delay
-rows were not run again, because none of their blocks changed; their decks hold
-the ring, stopped.
+(`signoff sim benches/crossings.toml BENCH --corner` every crossing `--samples 0`).
+The ring and burst rows below come from a later run of those two benches at every
+crossing, after the lower banks' pmos legs were lengthened and the code map set
+again. The top bank and the ring's output were not changed, so the ring_top and
+divider rows, which run the top code, come from the run before. The preamp,
+noise, injector and delay rows were not run again, because none of their blocks
+changed; their decks hold the ring, stopped.
 
 .. list-table::
    :header-rows: 1
@@ -186,29 +189,29 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - ring, lowest code (GHz, at most 0.6)
-     - 0.383
-     - 0.200
-     - 0.573
-     - 0.199
-     - 0.354
-     - 0.378
-     - 0.575
+     - 0.359
+     - 0.231
+     - 0.568
+     - 0.230
+     - 0.386
+     - 0.386
+     - 0.570
    * - ring, highest code (GHz, at least 2.5)
      - 4.47
-     - 2.91
+     - 2.90
      - 6.77
      - 2.90
      - 4.79
      - 4.53
      - 6.79
    * - ring, least coarse overlap (%, at least 1)
-     - 28.4
-     - 42.1
-     - 35.4
-     - 42.2
-     - 37.4
-     - 40.7
-     - 35.4
+     - 32.3
+     - 32.9
+     - 32.6
+     - 32.9
+     - 31.8
+     - 33.9
+     - 32.6
    * - ring codes that do not start (0)
      - 0
      - 0
@@ -218,29 +221,29 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - latch clock duty (%, 45 to 55)
-     - 51.6 to 58.7*
-     - 46.4 to 51.7
-     - 49.1 to 52.8
-     - 46.7 to 51.4
-     - 48.2 to 51.2
-     - 48.9 to 53.6
-     - 50.1 to 52.7
+     - 50.6 to 54.4
+     - 49.1 to 52.2
+     - 48.4 to 52.3
+     - 49.7 to 52.4
+     - 48.3 to 52.4
+     - 48.4 to 52.6
+     - 48.1 to 52.7
    * - RING_CLK duty (%, 47 to 53)
-     - 41.5* to 49.0
-     - 48.7 to 54.0*
-     - 47.2 to 50.4
-     - 49.0 to 53.7*
-     - 49.2 to 52.8
-     - 46.9* to 51.4
-     - 47.2 to 50.4
+     - 47.5 to 50.0
+     - 48.2 to 51.9
+     - 48.1 to 51.9
+     - 48.1 to 51.6
+     - 48.0 to 52.8
+     - 48.1 to 51.9
+     - 48.3 to 52.1
    * - largest step between codes, 0.6 to 2.5 GHz (%, at most 12)
-     - 21.8*
-     - 10.1
-     - 11.5
-     - 10.1
-     - 11.9
-     - 14.2*
-     - 11.5
+     - 13.7*
+     - 11.0
+     - 10.4
+     - 11.0
+     - 10.9
+     - 11.2
+     - 10.4
    * - top code, latch clock cycles missed (0)
      - 0
      - 0
@@ -250,13 +253,13 @@ A figure marked with an asterisk misses its row's bound.
      - 0
      - 0
    * - burst gate phases, lowest and top self-test code (%, 45 to 55)
-     - 41.1* to 58.9*
-     - 44.6* to 55.4*
-     - 46.7 to 52.7
-     - 44.3* to 55.3*
-     - 47.1 to 52.8
-     - 46.8 to 51.5
-     - 46.9 to 52.6
+     - 43.0* to 54.5
+     - 45.2 to 50.4
+     - 47.6 to 52.1
+     - 44.4* to 50.3
+     - 48.7 to 51.2
+     - 46.9 to 52.0
+     - 47.7 to 52.3
    * - burst gate extra and missing phases (0)
      - 0, 0
      - 0, 0
@@ -285,26 +288,22 @@ signoff/pending.
 The ring, burst gate and divider are on VDDA with the second ring design, so VDDD
 no longer moves the ring clock: the latch clock follows every top-code cycle and
 the divider counts at every crossing, where the first design missed 44 and 65
-cycles with VDDD high. The misses left come from the ring's code map, which was set
-at the four corners:
+cycles with VDDD high. With the lower banks' pmos legs off the minimum length the
+rails' middle holds at every crossing, and both clocks' duty is met at each of them
+(RING_CLK 47.5 to 52.8 %, the latch clock 48.1 to 54.4 %). Two misses are left:
 
-* at ff_hot_low (fast, 125 C, 1.08 V) the dac's pmos to nmos balance moves the
-  rails' middle off the RING_CLK inverter's threshold at every code, so RING_CLK
-  runs at 41 to 49 % and the latch clock at 52 to 59 %, and the codes are spaced
-  for neither the slow nor the fast corners, with a largest step of 21.8 %; the
-  burst gate passes the ring's phases there, 41.1 to 58.9 %;
-* at ff_cold_vddd_high (fast, cold, VDDA at 1.08 V) the largest step is 14.2 %;
-* at ss_fast_passives and ss_cold_vddd_high, as at ss_cold, RING_CLK runs at 53.7
-  to 54.0 % at the lowest codes and the burst gate passes those phases, and the
-  top code's first phase is short (44.3 %).
+* at ff_hot_low (fast, 125 C, 1.08 V) the largest step is 13.7 %, between code 22
+  (2.02 GHz) and code 24 (2.30 GHz), because the code map was set at the four
+  corners and the top bank's base moves away from the bank below on fast, hot
+  silicon at 1.08 V;
+* at ff_hot_low and ss_cold_vddd_high the burst gate's shortest phase at the top
+  code is 43.0 and 44.4 %, the first phase after ARM's long hold, as at ss_hot
+  (doc/failures.rst).
 
 These are listed in signoff/pending.
 
-The burst bench takes its top code from VDDA (23 at 1.2 V, 22 at 1.32 V, 31 at
+The burst bench takes its top code from VDDA (23 at 1.2 V, 21 at 1.32 V, 31 at
 1.08 V), which fits the four corners. On fast silicon at 1.08 V code 31 runs at 4.47
 and 4.53 GHz, above the self-test range, and the first crossing run missed every
-burst there. benches/crossings.toml now sets the code to 23 (3.17 GHz) at
-ff_hot_low and ff_cold_vddd_high, and the burst rows of those two columns come from
-a run of the burst bench at each with that setting
-(`signoff sim benches/crossings.toml burst --corner CROSSING --samples 0`). No
-phase is extra or missing at either, and ff_cold_vddd_high holds every burst row.
+burst there. benches/crossings.toml sets the code to 23 (3.11 and 3.17 GHz) at
+ff_hot_low and ff_cold_vddd_high. No phase is extra or missing at any crossing.
