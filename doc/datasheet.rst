@@ -95,10 +95,10 @@ signoff/pending.
      - Source
    * - CLK to DOUT delay at 10 mV, 0.75 V common mode (ps)
      - at most 350
-     - 154.2
-     - 269.3
-     - 269.7
-     - 98.0
+     - 153.1
+     - 267.4
+     - 266.9
+     - 97.2
      - extracted
    * - wrong decisions of a 10 mV PRBS7 at 1.25 GHz, 205 decisions
      - 0
@@ -109,9 +109,9 @@ signoff/pending.
      - extracted
    * - offset sigma, 50 fixed-seed mismatch samples (mV)
      - at most 4
-     - 2.32
+     - 2.36
      -
-     - 2.22
+     - 2.26
      -
      - extracted
    * - input-referred noise, .noise estimate (mV rms)
@@ -123,52 +123,52 @@ signoff/pending.
      - extracted
    * - supply current at 1.25 GHz, test mode off (mA)
      - at most 1.0
-     - 0.831
+     - 0.830
      -
      -
      -
      - extracted
    * - the same, with the ring's top code set (mA)
      - at most 1.0
-     - 0.831
+     - 0.830
      -
      -
      -
      - extracted
    * - ring frequency, lowest code (GHz)
      - at most 0.6
-     - 0.354
-     - 0.206
-     - 0.199
-     - 0.575
+     - 0.365
+     - 0.209
+     - 0.230
+     - 0.570
      - schematic
    * - ring frequency, highest code (GHz)
      - at least 2.5
      - 4.54
      - 2.87
-     - 2.90
+     - 2.89
      - 6.79
      - schematic
    * - largest step between code frequencies, all codes sorted, 0.6 to 2.5 GHz (%)
      - at most 12
+     - 10.2
+     - 10.5
+     - 11.0
      - 10.4
-     - 10.6
-     - 10.1
-     - 11.5
      - schematic
    * - least overlap of adjacent coarse codes (%)
      - at least 1
-     - 33.7
-     - 29.5
-     - 42.2
-     - 35.4
+     - 31.6
+     - 31.8
+     - 32.9
+     - 32.6
      - schematic
    * - model delay against the extracted channel, 2 to 100 mV (%)
      - at most 15
-     - 2.56
-     - 1.85
+     - 2.11
+     - 2.61
+     - 3.74
      - 3.16
-     - 3.52
      - model and extracted
    * - wrong decisions at 2.5 GHz (stretch)
      - 0
@@ -193,10 +193,10 @@ signoff/pending.
      - extracted
    * - clock mux delay (ps)
      - at most 30
-     - 10.0
-     - 16.1
+     - 10.4
+     - 16.4
      - 18.7
-     - 7.7
+     - 7.9
      - schematic
    * - injected offset from 10 mV x VDDA / 1.2 V (%)
      - at most 2
@@ -208,24 +208,24 @@ signoff/pending.
    * - latch clock duty over every ring code (%)
      - 45 to 55
      - 47.9 to 51.4
-     - 50.1 to 52.8
-     - 46.7 to 51.5
-     - 49.9 to 52.8
+     - 49.9 to 51.8
+     - 48.9 to 52.3
+     - 48.1 to 52.3
      - schematic
    * - RING_CLK duty over every ring code (%)
      - 47 to 53
-     - 49.1 to 51.4
-     - 47.3 to 50.8
-     - 48.7 to 53.7*
-     - 47.3 to 50.4
-     - schematic, upper bound open
+     - 49.1 to 51.5
+     - 48.2 to 50.7
+     - 48.0 to 52.2
+     - 48.3 to 52.1
+     - schematic
    * - burst gate phases at the lowest and top self-test codes (%)
      - 45 to 55
-     - 48.4 to 51.5
-     - 43.5* to 50.4
-     - 44.7* to 55.3*
-     - 46.7 to 52.6
-     - schematic, open at ss_hot and ss_cold
+     - 47.8 to 52.1
+     - 43.6* to 51.0
+     - 45.2 to 50.2
+     - 47.7 to 52.3
+     - schematic, open at ss_hot
    * - self-test at code 24: BIST_DONE and BIST_PASS
      - both high
      - high, high (2.31 GHz)
@@ -264,7 +264,7 @@ signoff/pending.
    * - wrong decisions at 2.5 GHz, below the top code's rate
      - at least 1
      -
-     - 99
+     - 109
      -
      -
      - extracted
@@ -287,22 +287,22 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.32 mV at tt (50 mismatch samples), so 10 mV
-leaves 3.0 mV for the overdrive and the noise of a part at three sigma. The offset
+1e-12). The offset has a sigma of 2.36 mV at tt (50 mismatch samples), so 10 mV
+leaves 2.9 mV for the overdrive and the noise of a part at three sigma. The offset
 testbench finds each sample's threshold after a low decision (INP below INN). The
 latch remembers its last decision, and after a high decision the threshold lies
 1.1 mV lower at tt without mismatch (one run of the offset testbench with the
 earlier decision's sign flipped, made while designing and not kept), close to the
 model's memory term (4.57 mV at the latch inputs, 1.15 mV at the line).
 
-From the model at 1.25 GHz the overdrive Vod is 1.15, 0.68, 1.77 and 1.40 mV at
+From the model at 1.25 GHz the overdrive Vod is 1.09, 1.21, 1.70 and 1.40 mV at
 tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so
-the slicer resolves ``|Vos| + 2.4 mV`` at tt and ``|Vos| + 2.8 mV`` at worst (ss_cold).
+the slicer resolves ``|Vos| + 2.3 mV`` at tt and ``|Vos| + 2.9 mV`` at worst (ss_hot).
 With 10 mV at the pins the model gives an error probability below 1e-12 up to
-3.33 GHz at tt and 1.92 GHz at ss_hot for a part without offset, and up to
-1.87 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
+3.37 GHz at tt and 1.95 GHz at ss_hot for a part without offset, and up to
+1.97 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
 sigma (9.0 mV) does not reach 1e-12 at 10 mV at any rate, because its offset, the
-overdrive and seven sigma of noise add to 11.3 mV. The model's offset sigma is computed from the
+overdrive and seven sigma of noise add to 11.9 mV. The model's offset sigma is computed from the
 kit's matching coefficients (2.45 mV at tt, 3.00 mV at ss_hot); the mismatch run
 of the offset row is the binding figure.
 
@@ -337,10 +337,10 @@ The procedure is:
 The self-test range is the ring's codes up to 3.3 GHz (RING_MON up to 13 MHz);
 above it the logic is not timed.
 
-The ring's 32 codes step by at most 11.5 % between neighbouring frequencies, all
+The ring's 32 codes step by at most 11.0 % between neighbouring frequencies, all
 codes sorted, from 0.6 to 2.5 GHz at every corner, so the self-test places the
 slicer's highest rate within one step. The top code runs at 2.87 GHz at ss_hot
-and 2.90 GHz at ss_cold on the schematic, and at 2.88 GHz or more in each of 20
+and 2.89 GHz at ss_cold on the schematic, and at 2.88 GHz or more in each of 20
 mismatch samples at ss_cold, with the latch clock and the divider following every
 cycle.
 
@@ -349,7 +349,7 @@ and a 2 cm open stub, passes at code 24 at tt (2.31 GHz) and at ss_hot
 (1.46 GHz), with DOUT settled 1682 and 2623 ps ahead of its sampling edge and
 RING_MON at 256.0 ring periods. It also passes at code 24 at ss_cold with VDDA and
 VDDD at opposite ends of their range, each way. At ss_hot the top code
-(2.89 GHz) fails, as the channel testbench does at 2.5 GHz there (99 errors in
+(2.89 GHz) fails, as the channel testbench does at 2.5 GHz there (109 errors in
 205 decisions): the StrongARM does not resolve within the evaluation phase, and no
 check changes DOUT (doc/self_test.rst).
 

@@ -182,7 +182,7 @@ is named.
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - met: a run took 8 to 15 minutes of one core in CI, which runs code 26 at tt
+     - met: a run took 11 to 21 minutes of one core in CI, which runs code 24 at tt
        and at ss_hot and code 31 at ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
@@ -226,7 +226,7 @@ is named.
        MIM capacitor, with a dac leg pair per code and a wide last leg; RING_CLK is a
        plain inverter chain from one stage.
      - ring and ring_top benches on the schematic
-     - met on the schematic: top code 2.87 GHz at ss_hot and 2.90 GHz at ss_cold, 2.88 to 2.95 GHz over 20 mismatch samples at ss_cold with no missed latch clock cycle or miscount; the drawn ring is for a later release
+     - met on the schematic: top code 2.87 GHz at ss_hot and 2.89 GHz at ss_cold, 2.88 to 2.94 GHz over 20 mismatch samples at ss_cold with no missed latch clock cycle or miscount; RING_CLK 48.0 to 52.3 % and the latch clock 47.9 to 52.3 % over every code and corner, and both within their rows at every crossing since the lower banks' pmos legs were lengthened; the drawn ring is for a later release
    * - 23
      - A level shifter from VDDD into the VDDA clock mux cannot keep the duty, and
        with the supplies parted the ring outran the latch clock.
@@ -244,14 +244,14 @@ is named.
      - Shorter offset trials, a ring bench that stops each code after six periods,
        and each bench's run time in the CI log.
      - a timed whole run on a clean clone
-     - open: the CI run of this release took 41 minutes and 227 core-minutes; the second ring's decode and 64 dac legs make every deck of the top cell about 1.45 times slower (delay bench at tt, 51 s against 35 s), and the test-mode, offset and channel benches most
+     - open: the CI run of this release took 35 minutes and 171.5 core-minutes on a clean clone (test mode 53.7, offset 28.6, burst 18.7, ring 18.3, channel 17.9); the release before took 227. Steps of at most 20 ps where the truncation error sets them, five offset trials, one burst transient a code and an earlier pause in the ring bench saved 57; the self-test runs, a third of the whole, found no setting that holds at ss_hot (doc/failures.rst)
    * - 25
      - The burst gate was tuned to the first ring's duty and supply with under 1 %
        of margin.
      - moderate
      - Retune the burst gate for the second ring on VDDA.
      - burst bench at both codes at every corner
-     - open: the gate was run again on the second ring but not retuned; its shortest phase is 43.5 % at ss_hot at the top code and 44.7 % at ss_cold at the lowest code (signoff/pending)
+     - open at ss_hot: the gate was not retuned after four recorded attempts (doc/failures.rst); its shortest phase is 43.6 % at ss_hot at the top code, where the first fall after ARM's long hold comes late through the clock mux; at the lowest code the phases are 47.7 to 52.3 % at every corner, and ss_cold holds since the ring's legs were changed
    * - 26
      - An nmos side mirrored from the dac gives the dac a DC path, which a top code
        left set in normal mode would turn on.
@@ -276,4 +276,4 @@ is named.
      - Every code has a leg of its own on a thermometer of the fine bits, sized so
        that the codes step evenly up to the top.
      - ring bench, ring_step row at every corner
-     - met: the largest step is 10.1 to 11.5 % over the four corners
+     - met: the largest step is 10.2 to 11.0 % over the four corners, and 13.7 % at the crossing ff_hot_low (signoff/pending)

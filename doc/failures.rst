@@ -635,3 +635,25 @@ to 54.3 % over the four corners and ff_hot_low, and the largest step is 10.2 to
 11.0 % at the four corners and 13.7 % at ff_hot_low. The top bank is unchanged.
 With the lower banks' new codes, code 22 ran at 3.31 GHz at ff_cold, above the
 burst bench's 3.3 GHz, and the bench now takes code 21 (3.06 GHz) at 1.32 V.
+
+CI time with the second ring
+----------------------------
+
+The second ring's decode and legs made every deck of the top cell about 1.45 times
+slower, and CI took 227 core-minutes. Most decks that keep the ring stopped were
+held to steps of 5 ps, and the delay bench at tt took 4085 steps in 18.3 ns, one
+every 4.5 ps. With steps of at most 20 ps the truncation error sets the step at the
+edges: the delay moved 1.2 ps at tt, an offset sample at ss_cold 1 uV, and the
+channel's decisions not at all, so the delay, channel, offset, supply-current and
+model decks now take 20 ps. The offset bench takes five trials instead of six, the burst bench
+runs each code in one transient, paused once to set ARM from the measured period,
+and the ring bench pauses at 9 ns as well. Decks with the ring running gained
+nothing from longer steps (ring_top, divider, crossing, self-test), and 25 ps in
+the ring bench moved the latch clock's duty by 0.4 %, so they keep theirs.
+
+The self-test run takes 3 to 4 iterations a step at about 2.7 ps a step, and a
+third of its steps came from the open stub's breakpoints. Ten times the lines'
+breakpoint tolerances took a fifth off the run at tt with the same margin, but the
+run at ss_hot at code 24 stopped at 251 ns on a femtosecond step, and reltol of
+1e-3 stopped the run at tt at 242 ns the same way. The self-test bench keeps its
+settings.

@@ -91,8 +91,8 @@ preamp's input pair (70.4 um x 0.25 um) counts in full. The StrongARM's input pa
 (8 um x 0.13 um) and cross-coupled NMOS pair (4 um x 0.2 um) are summed at the latch
 inputs, 8.2 mV, with the cross-coupled pair at full weight as an upper bound, and
 divided by the gain. The StrongARM's PMOS pair, the preamp loads and its tail are
-left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.32 mV and
-2.22 mV in this release's results for the specification's offset row (50
+left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.36 mV and
+2.26 mV in this release's results for the specification's offset row (50
 fixed-seed mismatch samples on the schematic), which remains the judged figure.
 
 Parameters
@@ -198,40 +198,40 @@ the model's, and the simulated delays are the extracted channel's.
      - 2.20
      - 2.95
    * - tau (ps)
-     - 19.0
-     - 46.5
-     - 69.8
-     - 10.7
+     - 18.7
+     - 36.7
+     - 72.8
+     - 10.2
    * - t_latch0 (ps)
-     - 35.9
-     - 40.7
-     - -19.8
-     - 22.6
+     - 35.3
+     - 63.7
+     - -31.9
+     - 23.0
    * - memory Vm (mV)
-     - 4.57
-     - 0.94
+     - 4.32
      - 3.28
-     - 6.88
+     - 2.82
+     - 6.85
    * - limit Vs (mV)
-     - 224
-     - 129
-     - 74
-     - 235
+     - 218
+     - 177
+     - 67
+     - 247
    * - latch steps not resolved
      - 2
      - 1
      - 2
      - 3
    * - largest fit error on the latch deck (%)
-     - 1.1
-     - 1.5
-     - 3.1
-     - 0.9
+     - 0.7
+     - 1.7
+     - 3.7
+     - 0.6
    * - t_mux (ps)
-     - 10.5
-     - 16.8
-     - 19.9
-     - 8.0
+     - 10.8
+     - 17.0
+     - 19.8
+     - 8.2
    * - t_sr (ps)
      - 52.8
      - 72.5
@@ -253,30 +253,30 @@ the model's, and the simulated delays are the extracted channel's.
      - 99.34
      - 99.88
    * - V_req at 1.25 GHz (mV)
-     - 1.15
-     - 0.68
-     - 1.77
+     - 1.09
+     - 1.21
+     - 1.70
      - 1.40
    * - fmax, zero offset (GHz)
-     - 3.33
-     - 1.92
-     - 1.92
+     - 3.37
+     - 1.95
+     - 1.94
      - 5 or more
    * - fmax, 3 sigma offset (GHz)
-     - 1.87
+     - 1.97
      - none
-     - 1.22
-     - 3.33
+     - 1.23
+     - 3.34
    * - delay error, worst of 2 to 100 mV (%)
-     - 2.56
-     - 1.85
+     - 2.11
+     - 2.61
+     - 3.74
      - 3.16
-     - 3.52
    * - testbench run time (core s)
-     - 102
-     - 87
-     - 78
-     - 88
+     - 59
+     - 58
+     - 45
+     - 66
 
 The compared sweep, as simulated / model (ps):
 
@@ -289,38 +289,38 @@ The compared sweep, as simulated / model (ps):
      - ss_cold
      - ff_cold
    * - 2
-     - 201.5 / 198.0
-     - 350.6 / 346.5
-     - 409.2 / 406.1
-     - 130.7 / 126.1
+     - 197.3 / 194.6
+     - 348.4 / 346.8
+     - 404.9 / 401.5
+     - 127.9 / 123.8
    * - 5
-     - 173.6 / 169.2
-     - 304.2 / 299.3
-     - 317.4 / 319.6
-     - 108.4 / 106.9
+     - 171.0 / 167.4
+     - 301.4 / 293.6
+     - 312.8 / 316.4
+     - 107.2 / 105.6
    * - 10
-     - 155.0 / 153.5
-     - 268.4 / 266.2
-     - 269.1 / 269.8
-     - 98.3 / 97.7
+     - 152.9 / 152.1
+     - 266.5 / 263.6
+     - 266.7 / 266.4
+     - 97.5 / 96.8
    * - 20
-     - 139.1 / 139.7
-     - 236.7 / 235.7
-     - 239.2 / 234.1
-     - 89.7 / 89.8
+     - 137.5 / 138.7
+     - 236.0 / 237.1
+     - 239.1 / 232.3
+     - 88.9 / 89.3
    * - 50
-     - 126.3 / 125.1
-     - 209.8 / 205.9
-     - 221.0 / 217.9
-     - 82.8 / 82.1
+     - 125.3 / 124.5
+     - 210.9 / 208.6
+     - 221.3 / 218.9
+     - 82.2 / 81.8
    * - 100
-     - 120.4 / 119.4
-     - 198.5 / 197.8
-     - 210.6 / 217.2
-     - 79.4 / 79.7
+     - 119.4 / 119.2
+     - 199.1 / 197.4
+     - 210.6 / 218.5
+     - 78.9 / 79.3
 
-The row is met at every corner, with the largest error (3.3 %) at 2 mV at
-ff_cold. Each run of the testbench took about one minute of one core in CI, most
+The row is met at every corner, with the largest error (3.7 %) at 100 mV at
+ss_cold. Each run of the testbench took about one minute of one core in CI, most
 of it in the latch deck and the compared sweep, about half each.
 
 At 10 mV the part with zero offset keeps below 1e-12 up to 1.9 GHz at the slow

@@ -83,8 +83,9 @@ latch clock's slower rise after a short phase there.
 
 The testbench runs the ring at the lowest code and at the top code of the
 self-test range, the fastest code at or below 3.3 GHz in the ring testbench: 23 at
-1.2 V (3.22 GHz), 22 at 1.32 V (3.29 GHz), and the last code, 31, at 1.08 V. It
-measures the ring period first and then lets ARM fall ten times through 50 ohm,
+1.2 V (3.21 GHz), 21 at 1.32 V (3.06 GHz, where code 22 runs at 3.31 GHz at ff_cold),
+and the last code, 31, at 1.08 V. It measures the ring period first and then lets
+ARM fall ten times through 50 ohm,
 stepping 1/9 of a period, so the arrival phases cover the period; ARM stays low for
 6.5 ring periods each time, against 8 in the self-test. The latch clock is the
 StrongARM's own, through the clock mux with TEST_EN high. Phases are timed at half
@@ -103,41 +104,41 @@ period counts as extra.
      - ARM rise to hold (periods)
    * - tt
      - 23
-     - 3.22
-     - 48.4 to 51.5
+     - 3.21
+     - 47.8 to 52.1
      - 0
      - 0
      - 1.48
    * - ss_hot
      - 31
      - 2.88
-     - 43.5* to 50.4
+     - 43.6* to 51.0
      - 0
      - 0
      - 2.00
    * - ss_cold
      - 31
      - 2.90
-     - 44.7* to 55.3*
+     - 45.2 to 50.2
      - 0
      - 0
      - 2.02
    * - ff_cold
-     - 22
-     - 3.29
-     - 46.7 to 52.6
+     - 21
+     - 3.06
+     - 47.7 to 52.3
      - 0
      - 0
-     - 1.00
+     - 0.93
 
 Figures from the CI run of this release, on the schematic; a figure marked with an
-asterisk misses its row. The phases cover both codes. At the top code on slow
+asterisk misses its row. The phases cover both codes. At the top code on slow, hot
 silicon the first passed low phase is short: the latch clock's first fall after
 ARM's long hold comes late through the clock mux, by 28 ps at ss_hot at 3.06 GHz,
 and no clock skew inside the gate holds both phases above 45 % there (Design
-failures, Burst gate at the top code with the second ring). At the lowest code at
-ss_cold the gate passes the ring's own phases, and RING_CLK runs at 53.7 % there.
-Both rows stay open in signoff/pending.
+failures, Burst gate at the top code with the second ring). The row stays open in
+signoff/pending. At the lowest code the gate passes the ring's own phases, 47.7 to
+52.3 % at every corner since the lower banks' pmos legs were lengthened.
 
 Test conditions
 ---------------
