@@ -40,11 +40,11 @@ xt7b t7b t7 vdda vss sg13g2_inv_1
 * alone, and the nmos of a pair matches the pmos's conductance, which centres
 * the swing near half VDDA. A bank's legs share a switch at each rail, with a sixth
 * of the legs' resistance in the lower banks and a third in the top bank. Below
-* the top bank the pmos legs are fingers of 0.15 um at least 0.23 um long: a
-* minimum-length pmos keeps its strength on fast silicon at 125 C and 1.08 V while
-* the nmos legs weaken, which lifted the rails' middle and took RING_CLK to 41 %.
-* The short nmos legs of banks 1 and 2 are 0.18 um long to hold the middle down at
-* ss_cold.
+* the top bank the pmos legs, but for bank 2's wide last leg, are fingers of
+* 0.15 um at least 0.23 um long: a minimum-length pmos keeps its strength on fast
+* silicon at 125 C and 1.08 V while the nmos legs weaken, which lifted the rails'
+* middle and took RING_CLK to 41 %. The short nmos legs of banks 1 and 2 are
+* 0.18 um long to hold the middle down at ss_cold.
 
 * bank 0, codes 0 to 7
 xsp0 sp0 k0b vdda vdda sg13_lv_pmos w=5u l=0.13u
