@@ -48,8 +48,8 @@ alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "emf_mv = $&emf_mv"
 save v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
-* steps of at most 20 ps, set by the truncation error at the edges; at tt the delay
-* moved 1.2 ps and the channel's decisions not at all against steps of at most 5 ps
+* steps of at most 20 ps, set by the truncation error at the edges; at ss_hot, where
+* this rate errs, the wrong decisions went from 99 to 109 against steps of at most 5 ps
 tran 1p 86.5n 0 20p
 wrdata channel_fast.txt v(clk) v(inp) v(inn) v(dout) v(dout_b) v(vdda)
 .endc

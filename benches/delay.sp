@@ -50,7 +50,7 @@ alter @elinep[gain] = $plus
 alter @elinen[gain] = $minus
 echo "emf_mv = $&emf_mv"
 * steps of at most 20 ps, set by the truncation error at the edges; at tt the delay
-* moved 1.2 ps and the channel's decisions not at all against steps of at most 5 ps
+* moved 1.2 ps against steps of at most 5 ps
 tran 1p 18.3n 0 20p
 wrdata delay.txt v(clk) v(xdut.latch_clk) v(xdut.setb) v(xdut.resetb) v(dout) v(dout_b) v(vdda) v(hold) v(inp) v(inn)
 .endc
