@@ -3,10 +3,10 @@ CONFIG := signoff/antslicer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: channel typical cases crossings layout rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub test-mode-parted test-mode-legs unit signoff pending test clean
+.PHONY: channel typical cases crossings layout simulated rules logic reset-test flow cosim datasheet test-mode-sweep test-mode-long-stub test-mode-parted test-mode-legs unit signoff pending test clean
 
 # whole channel at the typical corner
-channel:
+channel: simulated
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt
 
 typical: channel
@@ -23,7 +23,7 @@ cases:
 CROSSINGS := ff_hot_low ss_fast_passives ff_slow_passives ss_cold_vddd_high ss_cold_vdda_high ff_cold_vddd_high ff_cold_vdda_high
 CROSSING_BENCHES := preamp noise injector delay divider ring_top ring burst
 
-crossings:
+crossings: simulated cosim
 	@mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
 	  ( for corner in $(CROSSINGS); do \
@@ -43,6 +43,14 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
+# drawn cells as the top-level benches simulate them: each cell's own configuration
+# extracts it in Magic, and its parallel fingers are merged
+simulated: $(DRAWN:%=build/simulated/%.spice)
+
+build/simulated/%.spice: build/gds/%.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
+
 # the kit's latch-up tie distance and wide-metal spacing, measured on every drawn cell
 rules: layout
 	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
@@ -60,22 +68,22 @@ flow:
 # self-test runs outside CI, results in doc/self_test.rst
 # the passing code of the self-test rows, and the codes next to it at tt
 PASS_CODE := 24
-test-mode-sweep: layout cosim
+test-mode-sweep: simulated cosim
 	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=22,25,26,27 --out build/signoff/test_mode_sweep
 
 # a 10 cm open stub at the passing code
-test-mode-long-stub: layout cosim
+test-mode-long-stub: simulated cosim
 	$(SIGNOFF) sim $(CONFIG) test_mode --corner tt --at code=$(PASS_CODE) --at stub_cm=10 --out build/signoff/test_mode_stub
 
 # VDDA and VDDD at opposite ends of their range, each way, at ss_cold
-test-mode-parted: layout cosim
+test-mode-parted: simulated cosim
 	$(SIGNOFF) sim $(CONFIG) test_mode --corner ss_cold --at code=$(PASS_CODE) --at vdd_logic=1.32 --out build/signoff/test_mode_vddd_high > build/signoff/test_mode_vddd_high.log 2>&1 & \
 	$(SIGNOFF) sim $(CONFIG) test_mode --corner ss_cold --at code=$(PASS_CODE) --at vdd=1.32 --at vdd_logic=1.08 --out build/signoff/test_mode_vdda_high > build/signoff/test_mode_vdda_high.log 2>&1 & \
 	wait
 	@grep -h '^test_mode\|^row' build/signoff/test_mode_vddd_high.log build/signoff/test_mode_vdda_high.log
 
 # the injector's source and sink legs 1 % apart each way, at ss_cold and ff_cold
-test-mode-legs: layout cosim
+test-mode-legs: simulated cosim
 	sh benches/injector_legs.sh
 
 # the logic's core for d_cosim, which every deck of the top cell loads
@@ -93,7 +101,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; only PASS and OPEN go on
-signoff: layout cosim
+signoff: layout simulated cosim
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

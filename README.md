@@ -33,7 +33,10 @@ its 32 codes has a leg of its own, so the codes step by at most 12 % from 0.6 to
 Every analog block is a SPICE subcircuit in cells/, on the kit's sg13_lv devices,
 rppd resistors and MIM capacitors. The preamp, the StrongARM latch and the SR latch
 are drawn in KLayout from the kit's PCells (layout/), and every bench simulates them
-extracted. The other blocks stay schematics with estimated wire loads, and the top
+extracted. The benches of the top configuration take Magic's extraction with the
+parallel fingers of each device merged into one instance with m (`make simulated`),
+which keeps every net and capacitance and cuts the drawn cells from 143 devices to
+29 for the simulator. The other blocks stay schematics with estimated wire loads, and the top
 cell antslicer only wires the blocks and holds the estimated loads of the routes
 between them. The self-test logic is rtl/bist.sv, synthesised, placed and routed
 with the kit's standard cells by the stock OpenROAD flow (flow/). In the decks its
@@ -61,7 +64,8 @@ BIST_RST_N is low). The datasheet is doc/datasheet.rst.
 The figures below come from the CI run of this release (`signoff run
 signoff/antslicer.toml` on a clean clone), at the corners tt (1.2 V, 27 C), ss_hot
 (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). In every bench
-the preamp, StrongARM and SR latch are their extracted layouts (capacitance only),
+the preamp, StrongARM and SR latch are their extracted layouts (capacitance only,
+fingers merged),
 and the termination, injector, bias, clock mux, ring, burst gate and divider are
 schematics with estimated wire loads. signoff prints such a row as met "on the
 schematic", because not every block of the deck is drawn. The model row compares
@@ -178,11 +182,11 @@ core-minutes.
 | path | contents |
 |---|---|
 | cells/ | one subcircuit a block, and the top cell |
-| layout/ | a KLayout script a drawn cell, the rule check (rules.py) and the snapshot script |
+| layout/ | a KLayout script a drawn cell, the rule check (rules.py), the finger merge of the extracted netlists (merge_fingers.py) and the snapshot script |
 | benches/ | ngspice testbenches, measure.py (figures from their records), prbs.py (line patterns), runtime.py (run time of each bench) and crossings.toml (the crossing corners) |
 | model/ | the Python model of delay and error probability, its command testbench (bench.py) and its ngspice decks (model/decks) |
 | rtl/ | the self-test logic, rtl/bist.sv |
 | flow/ | the OpenROAD flow script, its configuration and constraints |
-| tests/ | unit tests of the measurements, the model and the rule check, the logic's Icarus testbenches (tests/logic), the generated line patterns (tests/cases) and planted faults (tests/faults) |
+| tests/ | unit tests of the measurements, the model, the rule check and the finger merge, the logic's Icarus testbenches (tests/logic), the generated line patterns (tests/cases) and planted faults (tests/faults) |
 | signoff/ | the limits of the specification, the configuration, one configuration a drawn cell, and the pending list |
 | doc/ | datasheet, design review, design failures, crossings, self-test, model, layout pictures and the datasheet's curves with their script (plots.py) |
