@@ -50,7 +50,10 @@ xcr resetb 0 cparasitic c=2f
 save arm latch_clk ring_clk vddd vdda code_mon
 
 * Steps of at most 20 ps moved each phase at tt by less than 0.02 % of the period
-* against steps of at most 10 ps.
+* against steps of at most 10 ps. The lowest code, whose period is 1.8 to 4.8 ns,
+* takes steps of at most 50 ps: against 20 ps its phases moved by at most 0.12 %
+* of the period and its frequency by 0.36 % at ff_cold, and the run took a quarter
+* less time at ss_hot.
 
 * lowest code, period of the settled ring with arm still high
 * The lowest code slows by 4 % over its first 50 ns at ss_hot, so it is timed from
@@ -59,7 +62,7 @@ save arm latch_clk ring_clk vddd vdda code_mon
 alterparam use_top = 0
 reset
 stop when time = 76n
-tran 10p 1u 0 20p
+tran 10p 1u 0 50p
 meas tran supply find v(vdda) at=2n
 meas tran logic find v(vddd) at=2n
 let half = supply / 2
