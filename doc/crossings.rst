@@ -32,6 +32,14 @@ divider rows, which run the top code, come from the run before. The preamp,
 noise, injector and delay rows were not run again, because none of their blocks
 changed; their decks hold the ring, stopped.
 
+Once the drawn cells were simulated with their fingers merged (make simulated), the
+benches behind the rows still open were run again at their crossings, one bench at
+a time with the same command: the preamp bench at ff_hot_low and ff_slow_passives
+gave 750.8 mV and 5.17 as before, the ring bench at ff_hot_low a largest step of
+13.7 % with RING_CLK at 47.5 to 50.4 % and the latch clock at 50.6 to 53.5 %, and
+the burst bench a shortest phase of 43.0 % at ff_hot_low and 44.4 % at
+ss_cold_vddd_high. The other benches and crossings were not run again.
+
 .. list-table::
    :header-rows: 1
 

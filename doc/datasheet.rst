@@ -11,7 +11,7 @@ instruments only.
 
 Every figure below comes from the run named beside it. "Extracted" means the
 preamp, the StrongARM latch and the SR latch as their extracted layouts
-(capacitance only) with every other block as its schematic, "schematic" means every
+(capacitance only, parallel fingers merged) with every other block as its schematic, "schematic" means every
 block as its schematic, and "model" means the Python model of doc/model.rst built
 from its own block decks at that corner.
 
@@ -95,10 +95,10 @@ signoff/pending.
      - Source
    * - CLK to DOUT delay at 10 mV, 0.75 V common mode (ps)
      - at most 350
-     - 153.1
-     - 267.4
-     - 266.9
-     - 97.2
+     - 153.5
+     - 266.3
+     - 267.7
+     - 97.7
      - extracted
    * - wrong decisions of a 10 mV PRBS7 at 1.25 GHz, 205 decisions
      - 0
@@ -109,9 +109,9 @@ signoff/pending.
      - extracted
    * - offset sigma, 50 fixed-seed mismatch samples (mV)
      - at most 4
-     - 2.36
+     - 2.08
      -
-     - 2.26
+     - 2.12
      -
      - extracted
    * - input-referred noise, .noise estimate (mV rms)
@@ -165,10 +165,10 @@ signoff/pending.
      - schematic
    * - model delay against the extracted channel, 2 to 100 mV (%)
      - at most 15
-     - 2.11
-     - 2.61
-     - 3.74
-     - 3.16
+     - 2.41
+     - 1.95
+     - 3.40
+     - 3.05
      - model and extracted
    * - wrong decisions at 2.5 GHz (stretch)
      - 0
@@ -193,10 +193,10 @@ signoff/pending.
      - extracted
    * - clock mux delay (ps)
      - at most 30
-     - 10.4
-     - 16.4
+     - 10.2
+     - 16.3
      - 18.7
-     - 7.9
+     - 7.8
      - schematic
    * - injected offset from 10 mV x VDDA / 1.2 V (%)
      - at most 2
@@ -207,24 +207,24 @@ signoff/pending.
      - schematic
    * - latch clock duty over every ring code (%)
      - 45 to 55
-     - 47.9 to 51.4
-     - 49.9 to 51.8
-     - 48.9 to 52.3
-     - 48.1 to 52.3
+     - 48.6 to 51.5
+     - 49.9 to 52.7
+     - 49.2 to 52.6
+     - 48.1 to 52.7
      - schematic
    * - RING_CLK duty over every ring code (%)
      - 47 to 53
-     - 49.1 to 51.5
-     - 48.2 to 50.7
-     - 48.0 to 52.2
-     - 48.3 to 52.1
+     - 48.8 to 52.0
+     - 48.2 to 50.6
+     - 48.0 to 52.0
+     - 48.1 to 52.2
      - schematic
    * - burst gate phases at the lowest and top self-test codes (%)
      - 45 to 55
-     - 47.8 to 52.1
+     - 47.8 to 52.0
      - 43.6* to 51.0
      - 45.2 to 50.2
-     - 47.7 to 52.3
+     - 47.6 to 52.1
      - schematic, open at ss_hot
    * - self-test at code 24: BIST_DONE and BIST_PASS
      - both high
@@ -235,15 +235,15 @@ signoff/pending.
      - extracted, logic in Icarus
    * - self-test sampling margin at code 24 (ps)
      - at least 0
-     - 1682
-     - 2623
+     - 1683
+     - 2624
      -
      -
      - extracted, logic in Icarus
    * - self-test, DOUT held after its sampling edge, code 24 (ps)
      - at least 100
-     - 6964
-     - 11057
+     - 6966
+     - 11058
      -
      -
      - extracted, logic in Icarus
@@ -257,14 +257,14 @@ signoff/pending.
    * - the same run, DOUT held after its sampling edge (ps)
      - at least 100
      -
-     - 1287
+     - 1288
      -
      -
      - extracted, logic in Icarus
    * - wrong decisions at 2.5 GHz, below the top code's rate
      - at least 1
      -
-     - 109
+     - 107
      -
      -
      - extracted
@@ -287,22 +287,22 @@ the overdrive that the latch needs to resolve within half a clock period:
     |INP - INN| > |Vos| + Vod(f) + 7.03 vn
 
 where vn is the input-referred noise (7.03 sigma for an error probability of
-1e-12). The offset has a sigma of 2.36 mV at tt (50 mismatch samples), so 10 mV
-leaves 2.9 mV for the overdrive and the noise of a part at three sigma. The offset
+1e-12). The offset has a sigma of 2.08 mV at tt (50 mismatch samples), so 10 mV
+leaves 3.8 mV for the overdrive and the noise of a part at three sigma. The offset
 testbench finds each sample's threshold after a low decision (INP below INN). The
 latch remembers its last decision, and after a high decision the threshold lies
 1.1 mV lower at tt without mismatch (one run of the offset testbench with the
 earlier decision's sign flipped, made while designing and not kept), close to the
-model's memory term (4.57 mV at the latch inputs, 1.15 mV at the line).
+model's memory term (4.46 mV at the latch inputs, 1.13 mV at the line).
 
-From the model at 1.25 GHz the overdrive Vod is 1.09, 1.21, 1.70 and 1.40 mV at
+From the model at 1.25 GHz the overdrive Vod is 1.13, 0.88, 1.71 and 1.40 mV at
 tt, ss_hot, ss_cold and ff_cold, and 7.03 vn is 1.24, 1.65, 1.07 and 0.97 mV, so
-the slicer resolves ``|Vos| + 2.3 mV`` at tt and ``|Vos| + 2.9 mV`` at worst (ss_hot).
+the slicer resolves ``|Vos| + 2.4 mV`` at tt and ``|Vos| + 2.8 mV`` at worst (ss_cold).
 With 10 mV at the pins the model gives an error probability below 1e-12 up to
-3.37 GHz at tt and 1.95 GHz at ss_hot for a part without offset, and up to
-1.97 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
+3.36 GHz at tt and 1.95 GHz at ss_hot for a part without offset, and up to
+1.92 GHz at tt for a part at three sigma of offset. At ss_hot a part at three
 sigma (9.0 mV) does not reach 1e-12 at 10 mV at any rate, because its offset, the
-overdrive and seven sigma of noise add to 11.9 mV. The model's offset sigma is computed from the
+overdrive and seven sigma of noise add to 11.5 mV. The model's offset sigma is computed from the
 kit's matching coefficients (2.45 mV at tt, 3.00 mV at ss_hot); the mismatch run
 of the offset row is the binding figure.
 
@@ -346,10 +346,10 @@ cycle.
 
 The test-mode run of the whole top cell on transistors, with the logic in Icarus
 and a 2 cm open stub, passes at code 24 at tt (2.31 GHz) and at ss_hot
-(1.46 GHz), with DOUT settled 1682 and 2623 ps ahead of its sampling edge and
+(1.46 GHz), with DOUT settled 1683 and 2624 ps ahead of its sampling edge and
 RING_MON at 256.0 ring periods. It also passes at code 24 at ss_cold with VDDA and
 VDDD at opposite ends of their range, each way. At ss_hot the top code
-(2.89 GHz) fails, as the channel testbench does at 2.5 GHz there (109 errors in
+(2.89 GHz) fails, as the channel testbench does at 2.5 GHz there (107 errors in
 205 decisions): the StrongARM does not resolve within the evaluation phase, and no
 check changes DOUT (doc/self_test.rst).
 

@@ -182,7 +182,7 @@ is named.
      - The logic runs in Icarus through d_cosim, with the boundary flip-flops as
        transistors.
      - CI run time
-     - met: a run took 11 to 21 minutes of one core in CI, which runs code 24 at tt
+     - met: a run took 9 to 16 minutes of one core in CI, which runs code 24 at tt
        and at ss_hot and code 31 at ss_hot
    * - 18
      - Drawing the preamp, StrongARM and SR latch drops their estimated wire loads,
@@ -226,7 +226,7 @@ is named.
        MIM capacitor, with a dac leg pair per code and a wide last leg; RING_CLK is a
        plain inverter chain from one stage.
      - ring and ring_top benches on the schematic
-     - met on the schematic: top code 2.87 GHz at ss_hot and 2.89 GHz at ss_cold, 2.88 to 2.94 GHz over 20 mismatch samples at ss_cold with no missed latch clock cycle or miscount; RING_CLK 48.0 to 52.3 % and the latch clock 47.9 to 52.3 % over every code and corner, and both within their rows at every crossing since the lower banks' pmos legs were lengthened; the drawn ring is for a later release
+     - met on the schematic: top code 2.87 GHz at ss_hot and 2.89 GHz at ss_cold, 2.88 to 2.94 GHz over 20 mismatch samples at ss_cold with no missed latch clock cycle or miscount; RING_CLK 48.0 to 52.2 % and the latch clock 48.1 to 52.7 % over every code and corner, and both within their rows at every crossing since the lower banks' pmos legs were lengthened; the drawn ring is for a later release
    * - 23
      - A level shifter from VDDD into the VDDA clock mux cannot keep the duty, and
        with the supplies parted the ring outran the latch clock.
@@ -242,16 +242,17 @@ is named.
        120-minute limit on a 2-core machine.
      - serious
      - Shorter offset trials, a ring bench that stops each code after six periods,
-       and each bench's run time in the CI log.
+       the drawn cells simulated with their fingers merged, the self-test's stub as
+       LC sections, and each bench's run time in the CI log.
      - a timed whole run on a clean clone
-     - open: the CI run of this release took 35 minutes and 171.5 core-minutes on a clean clone (test mode 53.7, offset 28.6, burst 18.7, ring 18.3, channel 17.9); the release before took 227. Steps of at most 20 ps where the truncation error sets them, five offset trials, one burst transient a code and an earlier pause in the ring bench saved 57; the self-test runs, a third of the whole, found no setting that holds at ss_hot (doc/failures.rst)
+     - met at the bound: the CI run of this release took 28 minutes and 150.0 core-minutes on a clean clone (test mode 37.4, offset 23.2, burst 20.3, ring 20.0, channel 14.5), against 171.5 in the release before. The self-test's stub as LC sections, the core's delay off the step grid and the merged fingers of the drawn cells saved the most (doc/failures.rst); the interleaved rows still need room
    * - 25
      - The burst gate was tuned to the first ring's duty and supply with under 1 %
        of margin.
      - moderate
      - Retune the burst gate for the second ring on VDDA.
      - burst bench at both codes at every corner
-     - open at ss_hot: the gate was not retuned after four recorded attempts (doc/failures.rst); its shortest phase is 43.6 % at ss_hot at the top code, where the first fall after ARM's long hold comes late through the clock mux; at the lowest code the phases are 47.7 to 52.3 % at every corner, and ss_cold holds since the ring's legs were changed
+     - open at ss_hot: the gate was not retuned after four recorded attempts (doc/failures.rst); its shortest phase is 43.6 % at ss_hot at the top code, where the first fall after ARM's long hold comes late through the clock mux; at the lowest code the phases are 47.7 to 52.1 % at every corner, and ss_cold holds since the ring's legs were changed
    * - 26
      - An nmos side mirrored from the dac gives the dac a DC path, which a top code
        left set in normal mode would turn on.
@@ -260,7 +261,7 @@ is named.
        the nmos side is a mirror image of the pmos dac, not a current mirror, so it
        has no reference branch.
      - supply-current bench with the top code set and TEST_EN low
-     - met: 0.831 mA with the top code set and TEST_EN low, as with code 0
+     - met: 0.830 mA with the top code set and TEST_EN low, as with code 0
    * - 27
      - At 2.5 Gb/s half a bit after a transition the latch sees about 6.5 mV of the
        10 mV at ss_cold.

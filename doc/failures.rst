@@ -657,3 +657,42 @@ breakpoint tolerances took a fifth off the run at tt with the same margin, but t
 run at ss_hot at code 24 stopped at 251 ns on a femtosecond step, and reltol of
 1e-3 stopped the run at tt at 242 ns the same way. The self-test bench keeps its
 settings.
+
+The stub is now 40 LC sections a side, which halved the run's timepoints over its
+first 60 ns at tt, and the three self-test runs took 37.4 core-minutes in CI
+against 53.7. The merged fingers of the drawn cells (below) and steps of at most
+50 ps at the burst bench's lowest code brought the whole CI run to 150.0
+core-minutes. With the core's delay at 201 ps, steps of at most 10 ps in the
+self-test run made the failing case at ss_hot no faster and the run at tt slower,
+so the deck keeps 5 ps.
+
+Self-test run stopped on the core's output events
+-------------------------------------------------
+
+With the open stub drawn as LC sections, the self-test run at code 24 at ss_hot
+stopped at 245.7 ns with "timestep too small" on the VDDD source, and a run with a
+100 ohm damping resistor across each section inductor stopped at 251.1 ns. Both
+stops fell 210 ps after a rise of CLK_DIV: the clock bridge's 10 ps and the core's
+200 ps, at the instant the core's ARM or SIGN output changed. The clock bridge's
+event sets a timepoint, the steps stayed at their 5 ps limit between edges, and 40 steps
+later the core's output event fell within rounding of a timepoint, where the output
+bridge's breakpoint collapsed the step to 1e-23 s. An iteration limit of 50 a step
+changed nothing, and 0.1 ohm in series with VDDD moved the stop to 327.8 ns, on
+VDDA. With the core's delay at 201 ps both stopped decks ran through to BIST_DONE,
+as did the self-test rows at tt and ss_hot. The same coincidence fits the stops
+recorded above with ten times the line's breakpoint tolerances (251 ns) and with
+steps of 10 ps.
+
+Simulated devices of the drawn cells
+------------------------------------
+
+Magic extracts a device a finger, and the three drawn cells came to 143 devices
+(101 in the preamp, 60 of them its tail) against 29 distinct ones. Every finger
+costs ngspice a whole PSP evaluation at every iteration, which is most of a run's
+time. The top configuration now simulates Magic's extraction with parallel fingers
+merged into one device with m and their mean junctions, and the shorted dummies
+dropped (layout/merge_fingers.py). The preamp bench at tt gave the same gain,
+bandwidth, common mode and current to six digits with either netlist, and an
+iteration of the delay deck took 12 % less time. A mismatch sample draws one
+offset for the merged device instead of one a finger, with the same sigma for the
+whole device, so the offset samples are new draws.

@@ -91,8 +91,8 @@ preamp's input pair (70.4 um x 0.25 um) counts in full. The StrongARM's input pa
 (8 um x 0.13 um) and cross-coupled NMOS pair (4 um x 0.2 um) are summed at the latch
 inputs, 8.2 mV, with the cross-coupled pair at full weight as an upper bound, and
 divided by the gain. The StrongARM's PMOS pair, the preamp loads and its tail are
-left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.36 mV and
-2.26 mV in this release's results for the specification's offset row (50
+left out. This gives 2.45 mV at tt and 2.41 mV at ss_cold, against 2.08 mV and
+2.12 mV in this release's results for the specification's offset row (50
 fixed-seed mismatch samples on the schematic), which remains the judged figure.
 
 Parameters
@@ -198,40 +198,40 @@ the model's, and the simulated delays are the extracted channel's.
      - 2.20
      - 2.95
    * - tau (ps)
-     - 18.7
-     - 36.7
-     - 72.8
-     - 10.2
+     - 18.5
+     - 41.6
+     - 71.7
+     - 10.5
    * - t_latch0 (ps)
-     - 35.3
-     - 63.7
-     - -31.9
-     - 23.0
+     - 36.2
+     - 51.2
+     - -28.3
+     - 22.8
    * - memory Vm (mV)
-     - 4.32
-     - 3.28
-     - 2.82
-     - 6.85
+     - 4.46
+     - 1.99
+     - 2.97
+     - 6.88
    * - limit Vs (mV)
-     - 218
-     - 177
-     - 67
-     - 247
+     - 224
+     - 143
+     - 69
+     - 239
    * - latch steps not resolved
      - 2
      - 1
      - 2
      - 3
    * - largest fit error on the latch deck (%)
-     - 0.7
-     - 1.7
-     - 3.7
-     - 0.6
+     - 1.0
+     - 1.4
+     - 3.5
+     - 0.8
    * - t_mux (ps)
-     - 10.8
-     - 17.0
+     - 10.7
+     - 16.9
      - 19.8
-     - 8.2
+     - 8.1
    * - t_sr (ps)
      - 52.8
      - 72.5
@@ -253,30 +253,30 @@ the model's, and the simulated delays are the extracted channel's.
      - 99.34
      - 99.88
    * - V_req at 1.25 GHz (mV)
-     - 1.09
-     - 1.21
-     - 1.70
+     - 1.13
+     - 0.88
+     - 1.71
      - 1.40
    * - fmax, zero offset (GHz)
-     - 3.37
+     - 3.36
      - 1.95
      - 1.94
      - 5 or more
    * - fmax, 3 sigma offset (GHz)
-     - 1.97
+     - 1.92
      - none
      - 1.23
-     - 3.34
+     - 3.33
    * - delay error, worst of 2 to 100 mV (%)
-     - 2.11
-     - 2.61
-     - 3.74
-     - 3.16
+     - 2.41
+     - 1.95
+     - 3.40
+     - 3.05
    * - testbench run time (core s)
+     - 56
+     - 40
+     - 35
      - 59
-     - 58
-     - 45
-     - 66
 
 The compared sweep, as simulated / model (ps):
 
@@ -289,35 +289,35 @@ The compared sweep, as simulated / model (ps):
      - ss_cold
      - ff_cold
    * - 2
-     - 197.3 / 194.6
-     - 348.4 / 346.8
-     - 404.9 / 401.5
-     - 127.9 / 123.8
+     - 198.9 / 195.4
+     - 348.1 / 343.9
+     - 405.9 / 402.2
+     - 129.3 / 125.3
    * - 5
-     - 171.0 / 167.4
-     - 301.4 / 293.6
-     - 312.8 / 316.4
-     - 107.2 / 105.6
+     - 171.9 / 167.8
+     - 301.1 / 295.3
+     - 313.6 / 316.8
+     - 107.5 / 106.4
    * - 10
-     - 152.9 / 152.1
-     - 266.5 / 263.6
-     - 266.7 / 266.4
-     - 97.5 / 96.8
+     - 153.9 / 152.5
+     - 266.2 / 263.9
+     - 266.7 / 266.9
+     - 97.7 / 97.4
    * - 20
-     - 137.5 / 138.7
-     - 236.0 / 237.1
-     - 239.1 / 232.3
-     - 88.9 / 89.3
+     - 138.6 / 139.1
+     - 235.9 / 235.4
+     - 239.2 / 232.4
+     - 89.2 / 89.7
    * - 50
-     - 125.3 / 124.5
-     - 210.9 / 208.6
-     - 221.3 / 218.9
-     - 82.2 / 81.8
+     - 126.0 / 124.9
+     - 210.2 / 206.7
+     - 220.9 / 218.1
+     - 82.3 / 82.0
    * - 100
-     - 119.4 / 119.2
-     - 199.1 / 197.4
-     - 210.6 / 218.5
-     - 78.9 / 79.3
+     - 120.2 / 119.4
+     - 198.7 / 197.7
+     - 210.5 / 217.7
+     - 78.9 / 79.6
 
 The row is met at every corner, with the largest error (3.7 %) at 100 mV at
 ss_cold. Each run of the testbench took about one minute of one core in CI, most

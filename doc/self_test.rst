@@ -105,7 +105,7 @@ period counts as extra.
    * - tt
      - 23
      - 3.21
-     - 47.8 to 52.1
+     - 47.8 to 52.0
      - 0
      - 0
      - 1.48
@@ -126,7 +126,7 @@ period counts as extra.
    * - ff_cold
      - 21
      - 3.06
-     - 47.7 to 52.3
+     - 47.6 to 52.1
      - 0
      - 0
      - 0.93
@@ -138,7 +138,7 @@ ARM's long hold comes late through the clock mux, by 28 ps at ss_hot at 3.06 GHz
 and no clock skew inside the gate holds both phases above 45 % there (Design
 failures, Burst gate at the top code with the second ring). The row stays open in
 signoff/pending. At the lowest code the gate passes the ring's own phases, 47.7 to
-52.3 % at every corner since the lower banks' pmos legs were lengthened.
+52.1 % at every corner.
 
 Test conditions
 ---------------
@@ -156,7 +156,7 @@ transistors, with the preamp, StrongARM and SR latch extracted, the burst gate, 
 ring, the divider and the logic's three boundary flip-flops as transistors, and the
 rest of the logic in Icarus through d_cosim (benches/logic_cosim.inc). The line is
 the package, the 10 nF coupling capacitors and 2 cm of 50 ohm board on each side,
-open at its far end. The operating point is computed with TEST_EN high and the ring
+open at its far end, the board as 40 lossless LC sections. The operating point is computed with TEST_EN high and the ring
 held at its stopped levels, so the line starts settled as it is 10 us after
 TEST_EN, and BIST_RST_N is released at 4 ns. The run stops when BIST_DONE rises.
 The measurement reads the flags at that instant, the ring and RING_MON periods, the
@@ -169,7 +169,7 @@ over every check.
 At code 24 the ring runs at 2.31 GHz at tt, below the 2.5 GHz at which the
 channel bench (benches/channel_fast.sp) makes no error, and at 1.46 GHz at ss_hot.
 At code 31 at ss_hot it runs at 2.89 GHz, above the 2.5 GHz at which the channel
-bench makes 99 errors in 205 decisions there. CI runs all three.
+bench makes 107 errors in 205 decisions there. CI runs all three.
 
 .. list-table::
    :header-rows: 1
@@ -183,13 +183,13 @@ bench makes 99 errors in 205 decisions there. CI runs all three.
    * - tt, code 24, 2 cm
      - 2.31
      - 1, 1
-     - 1682, 3.89
+     - 1683, 3.89
      - 256.0
      - 9.98
    * - ss_hot, code 24, 2 cm
      - 1.46
      - 1, 1
-     - 2623, 3.83
+     - 2624, 3.83
      - 256.0
      - 8.98
    * - ss_hot, code 31, 2 cm
@@ -201,19 +201,19 @@ bench makes 99 errors in 205 decisions there. CI runs all three.
    * - ss_cold, code 24, VDDA 1.08 V, VDDD 1.32 V
      - 1.424
      - 1, 1
-     - 2723, 3.88
+     - 2724, 3.88
      - 256.0
-     - 8.99
+     - 9.00
    * - ss_cold, code 24, VDDA 1.32 V, VDDD 1.08 V
-     - 2.456
+     - 2.455
      - 1, 1
-     - 1589, 3.90
+     - 1590, 3.90
      - 256.0
      - 11.01
 
 The rows at codes 24 and 31 at tt and ss_hot come from the CI run of `signoff run
 signoff/antslicer.toml`. The two runs with the supplies parted come from `make
-test-mode-parted`, run once before that CI run on the same netlists: the self-test
+test-mode-parted`, run once after that CI run on the same netlists: the self-test
 passes with VDDA and VDDD at opposite ends of their range each way. With VDDA at
 1.32 V the ring runs faster at the same code, and the injected difference follows
 VDDA.
@@ -221,14 +221,14 @@ VDDA.
 The failing case runs at ss_hot at the top code, 31: BIST_DONE rises and BIST_PASS
 stays low, with no check's decision changing DOUT before its sampling edge, because
 the StrongARM does not resolve within the evaluation phase. The channel bench at
-2.5 GHz, below that rate, makes 99 errors in 205 decisions at ss_hot
+2.5 GHz, below that rate, makes 107 errors in 205 decisions at ss_hot
 (channel_fast_slow_errors), and none at tt. Both runs are in CI (self_test_fail,
 self_test_fail_done).
 
-DOUT is held for 6964 ps after its sampling edge at code 24 at tt, and 11057 ps
+DOUT is held for 6966 ps after its sampling edge at code 24 at tt, and 11058 ps
 at ss_hot (self_test_hold), because a good slicer's second decision at ARM's rise
 repeats the checked one and DOUT next moves at a later check. In the failing case
-the second decision corrects an unresolved check, and DOUT moves 1287 ps after the
+the second decision corrects an unresolved check, and DOUT moves 1288 ps after the
 sampling edge (self_test_fail_hold), against the 100 ps required.
 
 `make test-mode-sweep` (codes 22, 25, 26 and 27 at tt, 2.17 to 2.97 GHz) and `make

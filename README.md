@@ -75,17 +75,17 @@ signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| delay, clock to DOUT (ps) | at most 350 | 153.1 | 267.4 | 266.9 | 97.2 | met, core cells extracted |
+| delay, clock to DOUT (ps) | at most 350 | 153.5 | 266.3 | 267.7 | 97.7 | met, core cells extracted |
 | channel, wrong decisions of a 10 mV PRBS7 at 1.25 GHz | 0 | 0 | 0 | 0 | 0 | met (channel_typical and channel) |
 | decisions compared | at least 200 | 205 | 205 | 205 | 205 | met |
-| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.36 | | 2.26 | | met |
+| offset sigma, 50 mismatch samples (mV) | at most 4 | 2.08 | | 2.12 | | met |
 | input noise, .noise estimate (mV rms) | at most 1.0 | 0.176 (27 C), 0.225 (125 C) | | | | met |
 | supply current at 1.25 GHz, test mode off (mA) | at most 1.0 | 0.830 | | | | met |
 | ring, lowest code (GHz) | at most 0.6 | 0.365 | 0.209 | 0.230 | 0.570 | met |
 | ring, highest code (GHz) | at least 2.5 | 4.54 | 2.87 | 2.89 | 6.79 | met |
 | ring, least coarse overlap (%) | at least 1 | 31.6 | 31.8 | 32.9 | 32.6 | met |
 | stretch: wrong decisions at 2.5 GHz | 0 | 0 | | | | met, gates nothing |
-| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.11 | 2.61 | 3.74 | 3.16 | met |
+| model delay against extraction, 2 to 100 mV (%) | at most 15 | 2.41 | 1.95 | 3.40 | 3.05 | met |
 | logic bench failures, reset test unknown outputs | 0 | 0, 0 | | | | met, Icarus |
 | setup and hold slack at 1.2 ns, 5 % derate, level shifter in the clock path (ns) | at least 0 | 0.005 (slow), 0.065 (fast) | | | | met, routed |
 | routing violations | 0 | 0 | | | | met |
@@ -94,8 +94,8 @@ The project's own rows, from the design review:
 
 | row | bound | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| clock mux delay (ps) | at most 30 | 10.4 | 16.4 | 18.7 | 7.9 | met |
-| held output from its rail (% of VDDA) | at most 10 | 4.5 | 4.4 | 4.8 | 4.4 | met |
+| clock mux delay (ps) | at most 30 | 10.2 | 16.3 | 18.7 | 7.8 | met |
+| held output from its rail (% of VDDA) | at most 10 | 4.6 | 4.5 | 4.8 | 4.5 | met |
 | input at the channel's sampling instants (mV) | 9.5 to 10.5 | 9.93 to 10.06 | 9.92 to 10.06 | 9.92 to 10.06 | 9.93 to 10.06 | met |
 | input at the delay bench's sampling instants (mV) | 9.9 to 10.1 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.01 | 9.97 to 10.03 | met |
 | injected offset, both signs (mV) | 9.5 to 10.5 at tt | 10.004 | | | | met |
@@ -107,26 +107,26 @@ The project's own rows, from the design review:
 | preamp tail Vds - Vdsat, test mode on (mV) | at least 50 | 182 | 99 | 92 | 268 | met |
 | divider miscounts at the ring's top code | 0 | 0 | 0 | 0 | 0 | met |
 | supply current with the ring's top code set, test mode off (mA) | at most 1.0 | 0.830 | | | | met |
-| latch clock duty over every ring code (%) | 45 to 55 | 47.9 to 51.4 | 49.9 to 51.8 | 48.9 to 52.3 | 48.1 to 52.3 | met |
-| RING_CLK duty over every ring code (%) | 47 to 53 | 49.1 to 51.5 | 48.2 to 50.7 | 48.0 to 52.2 | 48.3 to 52.1 | met |
+| latch clock duty over every ring code (%) | 45 to 55 | 48.6 to 51.5 | 49.9 to 52.7 | 49.2 to 52.6 | 48.1 to 52.7 | met |
+| RING_CLK duty over every ring code (%) | 47 to 53 | 48.8 to 52.0 | 48.2 to 50.6 | 48.0 to 52.0 | 48.1 to 52.2 | met |
 | largest step between code frequencies, all codes sorted, 0.6 to 2.5 GHz (%) | at most 12 | 10.2 | 10.5 | 11.0 | 10.4 | met |
 | stretch: highest code on the schematic (GHz) | at least 2.8 | | 2.87 | 2.89 | | met, gates nothing |
 | ring codes that do not start | 0 | 0 | 0 | 0 | 0 | met |
 | top code, 20 mismatch samples: frequency (GHz) | at least 2.5 (stretch 2.7) | | | 2.88 | | met |
 | top code, 20 mismatch samples: latch clock and divider | no miss | | | no miss | | met |
-| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 47.8 to 52.1 | 43.6* to 51.0 | 45.2 to 50.2 | 47.7 to 52.3 | open at ss_hot |
+| burst gate phases, lowest and top self-test code (%) | 45 to 55 | 47.8 to 52.0 | 43.6* to 51.0 | 45.2 to 50.2 | 47.6 to 52.1 | open at ss_hot |
 | burst gate extra and missing phases, ten ARM falls a code | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | met |
 | burst gate, ARM's rise to the latch clock held high (ring periods) | at most 3 | 1.48 | 2.00 | 2.02 | 0.93 | met |
 | supply crossings with VDDD at 1.08 and 1.32 V: CLK_DIV counts, duty 45 to 55 %, levels within 10 % of VDDD; ARM, SIGN and DOUT at full levels; 16 rows | as each row | met | met | met | met | met |
 | level shifter delay into the logic's clock pin, both VDDD ends (ps) | 55 to 180 | 92 to 98 | 146 to 165 | 148 to 172 | 61 to 65 | met |
 | self-test at code 24, 2 cm open stub: BIST_DONE, BIST_PASS | high | high, high (2.31 GHz) | high, high (1.46 GHz) | | | met |
-| self-test sampling margin (ps) | at least 0 | 1682 | 2623 | | | met |
-| self-test, DOUT held after its sampling edge (ps) | at least 100 | 6964 | 11057 | | | met |
+| self-test sampling margin (ps) | at least 0 | 1683 | 2624 | | | met |
+| self-test, DOUT held after its sampling edge (ps) | at least 100 | 6966 | 11058 | | | met |
 | RING_MON period over the ring period | 255 to 257 | 256.0 | 256.0 | | | met |
 | injected difference at the evaluating edges (mV) | at least 8.5 | 9.98 | 8.98 | | | met |
 | self-test at the top code, where the channel errs: BIST_DONE, BIST_PASS | high, low | | high, low (2.89 GHz) | | | met |
-| the same run, DOUT held after its sampling edge (ps) | at least 100 | | 1287 | | | met |
-| wrong decisions at 2.5 GHz, below that rate | at least 1 | | 109 | | | met |
+| the same run, DOUT held after its sampling edge (ps) | at least 100 | | 1288 | | | met |
+| wrong decisions at 2.5 GHz, below that rate | at least 1 | | 107 | | | met |
 
 A figure marked with an asterisk misses its bound. The open rows stand in signoff/pending with their causes and the attempts made. Five planted faults are caught in CI: two circuit slips whose rows fail (short
 strips in the undrawn injector, caught by injected_positive_law, and the preamp
@@ -136,7 +136,8 @@ layout and a diode-connected cross pair in its schematic), and a compare against
 the previous sign in the logic, caught by the logic bench.
 
 The drawn cells each have a configuration of kind analog with one row on the cell
-alone, from `signoff run signoff/CELL.toml` of this release on the extracted layout.
+alone, from `signoff run signoff/CELL.toml` of this release on the extracted layout
+as Magic writes it, a device a finger.
 Each passes the kit's DRC and LVS, and the project's own check of the latch-up tie
 distance and the wide-metal spacing (`make rules`) finds nothing.
 
@@ -163,6 +164,7 @@ failing item stands in signoff/pending.
 
     make channel    # the whole channel at tt: 200 decisions of a 10 mV PRBS7 at 1.25 GHz
     make layout     # the drawn cells' GDS under build/gds
+    make simulated  # their extracted netlists with fingers merged, as the top-level benches take them
     make test       # unit tests, the layout rule check, then signoff run on every configuration
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI
     make logic      # the self-test logic's testbench in Icarus (make reset-test, make flow)
@@ -171,8 +173,8 @@ failing item stands in signoff/pending.
 
 `make typical` adds the delay and supply-current benches at tt. One bench at one
 corner runs with `signoff sim signoff/antslicer.toml BENCH --corner tt`, for example
-BENCH = delay, ring, preamp or model. The model testbench takes about 1.5 minutes of
-one core a corner. .ci/run installs what CI needs and calls `make test`, which
+BENCH = delay, ring, preamp or model, after `make simulated cosim`. The model
+testbench takes about one minute of one core a corner. .ci/run installs what CI needs and calls `make test`, which
 prints the run time of each bench after each configuration's run
 (benches/runtime.py); .ci/run then prints the whole run's wall time and
 core-minutes.
