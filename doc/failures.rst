@@ -679,9 +679,8 @@ later the core's output event fell within rounding of a timepoint, where the out
 bridge's breakpoint collapsed the step to 1e-23 s. An iteration limit of 50 a step
 changed nothing, and 0.1 ohm in series with VDDD moved the stop to 327.8 ns, on
 VDDA. With the core's delay at 201 ps both stopped decks ran through to BIST_DONE,
-as did the self-test rows at tt and ss_hot. The same coincidence fits the stops
-recorded above with ten times the line's breakpoint tolerances (251 ns) and with
-steps of 10 ps.
+as did the self-test rows at tt and ss_hot. The stop recorded above with ten times
+the line's breakpoint tolerances, at 251 ns at ss_hot, fell at the same instant.
 
 Simulated devices of the drawn cells
 ------------------------------------
