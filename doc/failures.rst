@@ -680,7 +680,7 @@ bridge's breakpoint collapsed the step to 1e-23 s. An iteration limit of 50 a st
 changed nothing, and 0.1 ohm in series with VDDD moved the stop to 327.8 ns, on
 VDDA. With the core's delay at 201 ps both stopped decks ran through to BIST_DONE,
 as did the self-test rows at tt and ss_hot. The stop recorded above with ten times
-the line's breakpoint tolerances, at 251 ns at ss_hot, fell at the same instant.
+the line's breakpoint tolerances, at 251 ns at ss_hot, came in the same nanosecond.
 
 Simulated devices of the drawn cells
 ------------------------------------
