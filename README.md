@@ -162,6 +162,10 @@ with numpy, scipy, matplotlib, pytest and klayout, and the
 whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands in signoff/pending.
 
+The top cell, cells/antslicer.spice, includes cells/bist.spice as
+$ROOT/cells/bist.spice, so ngspice needs ROOT set to the project's root, as signoff
+sets it for the benches.
+
     make channel    # the whole channel at tt: 200 decisions of a 10 mV PRBS7 at 1.25 GHz
     make layout     # the drawn cells' GDS under build/gds
     make simulated  # their extracted netlists with fingers merged, as the top-level benches take them
